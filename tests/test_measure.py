@@ -1,0 +1,356 @@
+"""Lock-run measurements on synthetic waveforms with known answers."""
+
+import struct
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import measure  # noqa: E402
+import plot_lock  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+F_REF = 50e6
+F_OUT = 1.2e9
+VDD = 1.8
+
+
+def time_grid(stop, seed=1, shortest=8e-12, longest=20e-12):
+    """Uneven time steps like ngspice's, from 0 to STOP."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(shortest, longest, int(stop / shortest) + 2)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= stop]
+
+
+def clock(t, phase):
+    """Rail-to-rail clock with edges of about 100 ps at 1.2 GHz."""
+    return 0.5 * VDD * (1 + np.tanh(np.sin(phase) / 0.2))
+
+
+def modulated(t, beta, f_carrier=F_OUT):
+    return 2 * np.pi * f_carrier * t + beta * np.sin(2 * np.pi * F_REF * t + 0.3)
+
+
+class CrossingsTest(unittest.TestCase):
+    def setUp(self):
+        self.t = time_grid(10e-9)
+        self.v = np.sin(2 * np.pi * 1e9 * self.t)
+
+    def test_rising_and_falling(self):
+        rising = measure.crossings(self.t, self.v, 0.0)
+        falling = measure.crossings(self.t, self.v, 0.0, rising=False)
+        np.testing.assert_allclose(rising, np.arange(1, 10) * 1e-9, atol=0.05e-12)
+        np.testing.assert_allclose(falling, (np.arange(10) + 0.5) * 1e-9, atol=0.05e-12)
+
+    def test_level_above_zero(self):
+        rising = measure.crossings(self.t, self.v, 0.5)
+        expected = (np.arange(10) + 1 / 12) * 1e-9
+        np.testing.assert_allclose(rising, expected, atol=0.5e-12)
+
+    def test_repeated_time_point(self):
+        t = np.insert(self.t, 100, self.t[100])
+        v = np.insert(self.v, 100, self.v[100])
+        np.testing.assert_allclose(measure.crossings(t, v, 0.0), measure.crossings(self.t, self.v, 0.0))
+
+    def test_bad_input(self):
+        t, v = self.t, self.v
+        cases = {
+            "one point": ([0.0], [0.0]),
+            "empty": ([], []),
+            "lengths": (t, v[:-1]),
+            "nan value": (t, np.where(np.arange(t.size) == 50, np.nan, v)),
+            "nan time": (np.where(np.arange(t.size) == 50, np.nan, t), v),
+            "unsorted": (t[::-1], v),
+            "swapped pair": (np.concatenate((t[:20], t[21:22], t[20:21], t[22:])), v),
+            "text": (t, ["high"] * t.size),
+            "two-dimensional": (np.stack([t, t]), np.stack([v, v])),
+            "no crossing": (t, np.full(t.size, -1.0)),
+        }
+        for name, (times, values) in cases.items():
+            with self.subTest(name), self.assertRaises(MeasureError):
+                measure.crossings(times, values, 0.0)
+        with self.assertRaises(MeasureError):
+            measure.crossings(None, v, 0.0)
+        with self.assertRaises(MeasureError):
+            measure.crossings(t, v, float("nan"))
+
+
+class FrequencyTest(unittest.TestCase):
+    def edges(self, ppm, stop=1.05e-6):
+        t = time_grid(stop, seed=2)
+        phase = 2 * np.pi * F_OUT * (1 + ppm * 1e-6) * t
+        return measure.crossings(t, clock(t, phase), 0.5 * VDD)
+
+    def test_known_error(self):
+        ref = np.arange(0, 1.05e-6, 1 / F_REF)
+        start, end = measure.last_cycles(ref, 20)
+        self.assertAlmostEqual(end - start, 400e-9, delta=1e-15)
+        for ppm in (50, -50):
+            with self.subTest(ppm=ppm):
+                measured = measure.freq_error_ppm(self.edges(ppm), start, end, F_OUT)
+                self.assertAlmostEqual(measured, ppm, delta=1.0)
+
+    def test_frequency(self):
+        frequency = measure.output_frequency(self.edges(0), 600e-9, 1e-6)
+        self.assertAlmostEqual(frequency / F_OUT, 1.0, delta=1e-6)
+
+    def test_window_not_covered(self):
+        edges = self.edges(50)
+        with self.assertRaises(MeasureError):
+            measure.freq_error_ppm(edges, 0.8e-6, 1.2e-6, F_OUT)
+        with self.assertRaises(MeasureError):
+            measure.freq_error_ppm(edges[edges > 0.7e-6], 0.6e-6, 1e-6, F_OUT)
+        with self.assertRaises(MeasureError):
+            measure.freq_error_ppm(edges, 1e-6, 0.6e-6, F_OUT)
+
+    def test_bad_input(self):
+        edges = self.edges(50)
+        cases = {
+            "empty": [],
+            "one edge": [0.7e-6],
+            "nan": np.where(np.arange(edges.size) == 10, np.nan, edges),
+            "unsorted": edges[::-1],
+        }
+        for name, values in cases.items():
+            with self.subTest(name), self.assertRaises(MeasureError):
+                measure.freq_error_ppm(values, 0.6e-6, 1e-6, F_OUT)
+        with self.assertRaises(MeasureError):
+            measure.freq_error_ppm(edges, 0.6e-6, 1e-6, 0.0)
+        with self.assertRaises(MeasureError):
+            measure.last_cycles(np.arange(10) / F_REF, 20)
+
+
+class PhaseTest(unittest.TestCase):
+    def setUp(self):
+        self.ref = 1.3e-9 + np.arange(50) / F_REF
+
+    def test_lag_and_lead(self):
+        for offset in (37e-12, -37e-12):
+            with self.subTest(offset=offset):
+                errors = measure.phase_errors(self.ref, self.ref + offset)
+                np.testing.assert_allclose(errors, offset, atol=1e-16)
+                self.assertAlmostEqual(measure.phase_error_ps(self.ref, self.ref + offset), 37.0, delta=1e-3)
+
+    def test_last_cycles_only(self):
+        # a large settling error in the first 30 cycles must not reach the mean
+        offsets = np.full(self.ref.size, 37e-12)
+        offsets[:30] = 1e-9 * np.exp(-np.arange(30) / 8)
+        fb = self.ref + offsets
+        self.assertAlmostEqual(measure.phase_error_ps(self.ref, fb, count=20), 37.0, delta=1e-3)
+        errors = measure.phase_errors(self.ref, fb)
+        self.assertAlmostEqual(errors[0], 1e-9, delta=1e-15)
+
+    def test_extra_feedback_edges(self):
+        # feedback ahead of and behind the reference range is ignored
+        fb = np.concatenate(([self.ref[0] - 20e-9], self.ref + 37e-12, [self.ref[-1] + 20e-9]))
+        self.assertAlmostEqual(measure.phase_error_ps(self.ref, fb), 37.0, delta=1e-3)
+
+    def test_bad_pairing(self):
+        fb = self.ref + 37e-12
+        cases = {
+            "missing edge": np.delete(fb, 40),
+            "extra edge": np.sort(np.append(fb, fb[40] + 10.5e-9)),
+            "double rate": np.sort(np.concatenate((fb, fb + 10e-9))),
+        }
+        for name, edges in cases.items():
+            with self.subTest(name), self.assertRaises(MeasureError):
+                measure.phase_errors(self.ref, edges)
+        with self.assertRaises(MeasureError):
+            measure.phase_errors(np.delete(self.ref, 20), fb)
+
+        # a slow feedback drifts past half a period while still pairing one to one
+        slow = self.ref[0] + 37e-12 + np.arange(8) * 21.5e-9
+        with self.assertRaises(MeasureError):
+            measure.phase_errors(self.ref[:8], slow)
+
+    def test_bad_input(self):
+        fb = self.ref + 37e-12
+        with self.assertRaises(MeasureError):
+            measure.phase_errors(self.ref, [])
+        with self.assertRaises(MeasureError):
+            measure.phase_errors([], fb)
+        with self.assertRaises(MeasureError):
+            measure.phase_errors(self.ref, np.where(np.arange(fb.size) == 3, np.nan, fb))
+        with self.assertRaises(MeasureError):
+            measure.phase_error_ps(self.ref[:10], fb, count=20)
+
+
+class SettledTest(unittest.TestCase):
+    def test_first_settled_cycle(self):
+        errors = [100, -50, 20, 5, -3, -20, 4, -3, 2, 1, 1]
+        self.assertEqual(measure.settled_cycle(errors, 10, 3), 6)
+        self.assertEqual(measure.settled_cycle(errors, 10, 2), 3)
+        self.assertEqual(measure.settled_cycle(errors, 25, 3), 2)
+
+    def test_never_settles(self):
+        self.assertIsNone(measure.settled_cycle([100, 5, 50, 5, 50], 10, 2))
+
+    def test_bad_input(self):
+        for errors, threshold, hold in (([], 10, 1), ([1, np.nan, 1], 10, 1), ([1, 1], 10, 3),
+                                        ([1, 1], 0, 1), ([1, 1], 10, 0)):
+            with self.subTest(errors=errors, threshold=threshold, hold=hold):
+                with self.assertRaises(MeasureError):
+                    measure.settled_cycle(errors, threshold, hold)
+
+
+class PowerTest(unittest.TestCase):
+    def setUp(self):
+        self.t = time_grid(1e-6, seed=3, shortest=10e-12, longest=200e-12)
+
+    def test_ramp(self):
+        # -(2 + 1 * t/1us) mA between 0.3123 and 0.8771 us averages 2.5947 mA
+        current = -(2e-3 + 1e-3 * self.t / 1e-6)
+        power = measure.power_mw(self.t, current, VDD, 0.3123e-6, 0.8771e-6)
+        self.assertAlmostEqual(power, VDD * 2.5947, delta=1e-6)
+
+    def test_ripple(self):
+        # 5 mA with 3 mA of ripple at the output rate over whole reference periods
+        current = -(5e-3 + 3e-3 * np.sin(2 * np.pi * F_OUT * self.t))
+        power = measure.power_mw(self.t, current, VDD, 0.2e-6, 0.6e-6)
+        self.assertAlmostEqual(power, 9.0, delta=0.01)
+
+    def test_bad_input(self):
+        current = np.full(self.t.size, -5e-3)
+        cases = {
+            "sign": (self.t, -current, VDD, 0.2e-6, 0.6e-6),
+            "late window": (self.t, current, VDD, 0.8e-6, 1.2e-6),
+            "early window": (self.t, current, VDD, -0.1e-6, 0.6e-6),
+            "reversed window": (self.t, current, VDD, 0.6e-6, 0.2e-6),
+            "nan": (self.t, np.where(np.arange(self.t.size) == 9, np.nan, current), VDD, 0.2e-6, 0.6e-6),
+            "lengths": (self.t, current[:-3], VDD, 0.2e-6, 0.6e-6),
+            "empty": ([], [], VDD, 0.2e-6, 0.6e-6),
+            "no supply": (self.t, current, 0.0, 0.2e-6, 0.6e-6),
+        }
+        for name, arguments in cases.items():
+            with self.subTest(name), self.assertRaises(MeasureError):
+                measure.power_mw(*arguments)
+
+
+class SpurTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.t = time_grid(620e-9, seed=4)
+
+    def test_phase_modulation(self):
+        # beta = 0.02 rad gives 20 log10(beta / 2) = -40 dBc each side
+        for name, wave in (("sine", np.sin), ("clock", lambda phase: clock(self.t, phase))):
+            with self.subTest(name):
+                v = wave(modulated(self.t, 0.02))
+                lower, upper = measure.reference_sidebands(self.t, v, 200e-9, 600e-9, F_REF, F_OUT)
+                self.assertAlmostEqual(lower, -40.0, delta=0.5)
+                self.assertAlmostEqual(upper, -40.0, delta=0.5)
+                self.assertAlmostEqual(measure.spur_dbc(self.t, v, 200e-9, 600e-9, F_REF, F_OUT), -40.0, delta=0.5)
+
+    def test_edges_agree(self):
+        for beta in (0.02, 0.0632):
+            with self.subTest(beta=beta):
+                v = clock(self.t, modulated(self.t, beta))
+                edges = measure.crossings(self.t, v, 0.5 * VDD)
+                from_edges = measure.spur_from_edges_dbc(edges, 200e-9, 600e-9, F_REF)
+                from_spectrum = measure.spur_dbc(self.t, v, 200e-9, 600e-9, F_REF, F_OUT)
+                self.assertAlmostEqual(from_edges, 20 * np.log10(beta / 2), delta=0.5)
+                self.assertAlmostEqual(from_edges, from_spectrum, delta=0.3)
+
+    def test_clean_carrier(self):
+        v = clock(self.t, 2 * np.pi * F_OUT * self.t)
+        self.assertLess(measure.spur_dbc(self.t, v, 200e-9, 600e-9, F_REF, F_OUT), -80)
+        edges = measure.crossings(self.t, v, 0.5 * VDD)
+        self.assertLess(measure.spur_from_edges_dbc(edges, 200e-9, 600e-9, F_REF), -80)
+
+    def test_larger_sideband(self):
+        carrier = 2 * np.pi * F_OUT * self.t
+        offset = 2 * np.pi * F_REF * self.t
+        for upper_dbc, lower_dbc in ((-30, -40), (-40, -30)):
+            with self.subTest(upper=upper_dbc, lower=lower_dbc):
+                v = (np.cos(carrier) + 10 ** (upper_dbc / 20) * np.cos(carrier + offset)
+                     + 10 ** (lower_dbc / 20) * np.cos(carrier - offset))
+                lower, upper = measure.reference_sidebands(self.t, v, 200e-9, 600e-9, F_REF, F_OUT)
+                self.assertAlmostEqual(lower, lower_dbc, delta=0.1)
+                self.assertAlmostEqual(upper, upper_dbc, delta=0.1)
+                self.assertAlmostEqual(measure.spur_dbc(self.t, v, 200e-9, 600e-9, F_REF, F_OUT), -30, delta=0.1)
+
+    def test_window_of_measured_edges(self):
+        # reference edges a few ps off the ideal grid still give 20 whole periods
+        v = np.sin(modulated(self.t, 0.02))
+        spur = measure.spur_dbc(self.t, v, 200.003e-9, 599.998e-9, F_REF, F_OUT)
+        self.assertAlmostEqual(spur, -40.0, delta=0.5)
+
+    def test_bad_input(self):
+        v = np.sin(modulated(self.t, 0.02))
+        coarse = np.arange(0, 620e-9, 0.5e-9)
+        cases = {
+            "window past the data": (self.t, v, 300e-9, 700e-9, F_REF, F_OUT),
+            "window under a period": (self.t, v, 300e-9, 315e-9, F_REF, F_OUT),
+            "carrier between bins": (self.t, v, 200e-9, 600e-9, F_REF, 1.2001e9),
+            "wrong frequency": (self.t, np.sin(2 * np.pi * 1.1e9 * self.t), 200e-9, 600e-9, F_REF, F_OUT),
+            "coarse steps": (coarse, np.sin(2 * np.pi * F_OUT * coarse), 200e-9, 600e-9, F_REF, F_OUT),
+            "nan": (self.t, np.where(np.arange(self.t.size) == 7, np.nan, v), 200e-9, 600e-9, F_REF, F_OUT),
+            "empty": ([], [], 200e-9, 600e-9, F_REF, F_OUT),
+            "too short": (self.t[:1], v[:1], 200e-9, 600e-9, F_REF, F_OUT),
+        }
+        for name, arguments in cases.items():
+            with self.subTest(name), self.assertRaises(MeasureError):
+                measure.spur_dbc(*arguments)
+
+        edges = measure.crossings(self.t, v, 0.0)
+        with self.assertRaises(MeasureError):
+            measure.spur_from_edges_dbc(edges[edges < 400e-9], 200e-9, 600e-9, F_REF)
+        with self.assertRaises(MeasureError):
+            measure.spur_from_edges_dbc([], 200e-9, 600e-9, F_REF)
+
+
+class PlotLockTest(unittest.TestCase):
+    def write_csv(self, folder, text):
+        path = Path(folder) / "lock.csv"
+        path.write_text(text)
+        return path
+
+    def lock_csv(self):
+        lines = ["cycle,time_ns,phase_error_ps,dac_code"]
+        for cycle in range(50):
+            error = 1000 * np.exp(-cycle / 6) * np.cos(cycle / 2) + 12
+            lines.append(f"{cycle},{20 * cycle + 1.3:.3f},{error:.2f},{512 + int(30 * np.exp(-cycle / 9))}")
+        return "\n".join(lines) + "\n"
+
+    def test_read(self):
+        with tempfile.TemporaryDirectory() as folder:
+            columns = plot_lock.read_lock_csv(self.write_csv(folder, self.lock_csv()))
+        self.assertEqual(columns["cycle"].size, 50)
+        self.assertAlmostEqual(columns["time_ns"][2], 41.3)
+        self.assertEqual(columns["dac_code"][0], 542)
+
+    def test_bad_csv(self):
+        cases = {
+            "empty": "",
+            "header only": "cycle,time_ns,phase_error_ps,dac_code\n",
+            "missing column": "cycle,time_ns,phase_error_ps\n0,1.3,5\n",
+            "text": "cycle,time_ns,phase_error_ps,dac_code\n0,1.3,high,512\n",
+            "nan": "cycle,time_ns,phase_error_ps,dac_code\n0,1.3,nan,512\n",
+            "short row": "cycle,time_ns,phase_error_ps,dac_code\n0,1.3,5\n",
+        }
+        with tempfile.TemporaryDirectory() as folder:
+            for name, text in cases.items():
+                with self.subTest(name), self.assertRaises(ValueError):
+                    plot_lock.read_lock_csv(self.write_csv(folder, text))
+            with self.assertRaises(ValueError):
+                plot_lock.read_lock_csv(Path(folder) / "absent.csv")
+
+    def test_png(self):
+        # needs matplotlib, which the plot imports on its own
+        with tempfile.TemporaryDirectory() as folder:
+            png = Path(folder) / "lock.png"
+            plot_lock.plot_lock(self.write_csv(folder, self.lock_csv()), png, "lock run, typical corner")
+            data = png.read_bytes()
+        self.assertEqual(data[:8], b"\x89PNG\r\n\x1a\n")
+        width, height = struct.unpack(">II", data[16:24])
+        self.assertEqual((width, height), (800, 500))
+        self.assertLess(len(data), 100_000)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,163 @@
+"""Band overlap, band steps and preset interpolation of the oscillator bench."""
+
+import csv
+import math
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import ring  # noqa: E402
+from ring import RingError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def geometric(f0=400e6, ratio=1.05, span=1.2):
+    """Bands spaced by RATIO, each covering SPAN from code 0 to code 1023.
+
+    Every adjacent pair then overlaps by (span - ratio) / (span - 1) of the narrower band, 75 % here.
+    """
+    return [(f0 * ratio**band, f0 * ratio**band * span) for band in range(ring.BANDS)]
+
+
+class OverlapTest(unittest.TestCase):
+    def test_known_answer(self):
+        share, _ = ring.band_overlap(geometric())
+        self.assertAlmostEqual(share, 75.0, places=6)
+
+    def test_wider_span(self):
+        share, _ = ring.band_overlap(geometric(span=1.4))
+        self.assertAlmostEqual(share, 87.5, places=6)
+
+    def test_reversed_order_is_not_the_same(self):
+        # the table must run from band 0 up; read backwards the same bands overlap by (1.2 * 1.05 - 1) / 0.2
+        share, _ = ring.band_overlap(geometric()[::-1])
+        self.assertAlmostEqual(share, 130.0, places=6)
+
+    def test_worst_pair_first(self):
+        table = geometric()
+        low, high = table[1]
+        table[1] = (low * 1.1, high * 1.1)
+        share, pair = ring.band_overlap(table)
+        expected = 100 * (table[0][1] - table[1][0]) / (table[0][1] - table[0][0])
+        self.assertEqual(pair, 0)
+        self.assertAlmostEqual(share, expected, places=6)
+        self.assertLess(share, 75.0)
+
+    def test_worst_pair_last(self):
+        table = geometric()
+        low, high = table[30]
+        table[30] = (low, low * 1.1)
+        share, pair = ring.band_overlap(table)
+        expected = 100 * (table[30][1] - table[31][0]) / (table[30][1] - table[30][0])
+        self.assertEqual(pair, 30)
+        self.assertAlmostEqual(share, expected, places=6)
+
+    def test_gap_is_negative(self):
+        table = geometric(ratio=1.3)
+        share, _ = ring.band_overlap(table)
+        self.assertAlmostEqual(share, -50.0, places=6)
+
+    def test_bad_tables(self):
+        good = geometric()
+        bad = {
+            "empty": [],
+            "missing band": good[:-1],
+            "extra band": good + [good[-1]],
+            "garbled number": good[:5] + [("4.1e8", "abc")] + good[6:],
+            "missing column": good[:5] + [(4.1e8,)] + good[6:],
+            "not a number": good[:5] + [(math.nan, 5e8)] + good[6:],
+            "zero": good[:5] + [(0.0, 5e8)] + good[6:],
+            "code has no effect": good[:5] + [(5e8, 5e8)] + good[6:],
+            "none": None,
+        }
+        for name, table in bad.items():
+            with self.subTest(name):
+                with self.assertRaises(RingError):
+                    ring.band_overlap(table)
+
+
+class StepsTest(unittest.TestCase):
+    def test_known_steps(self):
+        (largest, _), (smallest, _) = ring.band_steps(geometric(ratio=1.05))
+        self.assertAlmostEqual(largest, 5.0, places=6)
+        self.assertAlmostEqual(smallest, 5.0, places=6)
+
+    def test_largest_and_smallest_found_at_either_end(self):
+        table = geometric()
+        table[31] = (table[31][0] * 1.02, table[31][1] * 1.02)
+        table[0] = (table[0][0] * 1.03, table[0][1] * 1.03)
+        (largest, top), (smallest, bottom) = ring.band_steps(table)
+        self.assertEqual(top, 30)
+        self.assertAlmostEqual(largest, 100 * (1.05 * 1.02 - 1), places=6)
+        self.assertEqual(bottom, 0)
+        self.assertAlmostEqual(smallest, 100 * (1.05 / 1.03 - 1), places=6)
+
+    def test_falling_band_is_negative(self):
+        table = geometric()
+        table[10] = (table[9][0] * 0.99, table[9][1] * 1.001)
+        (_, _), (smallest, band) = ring.band_steps(table)
+        self.assertLess(smallest, 0)
+        self.assertEqual(band, 9)
+
+
+class PresetTest(unittest.TestCase):
+    points = [(0, 1.0e9), (512, 1.1e9), (1023, 1.2e9)]
+
+    def test_interpolation(self):
+        self.assertEqual(ring.code_for(self.points, 1.05e9), 256)
+        self.assertEqual(ring.code_for(self.points, 1.1e9), 512)
+        self.assertEqual(ring.code_for(list(reversed(self.points)), 1.05e9), 256)
+
+    def test_ends(self):
+        self.assertEqual(ring.code_for(self.points, 0.9e9), 0)
+        self.assertEqual(ring.code_for(self.points, 1.3e9), 1023)
+
+    def test_bad_points(self):
+        bad = {
+            "one point": self.points[:1],
+            "falling": [(0, 1.2e9), (1023, 1.0e9)],
+            "repeated code": [(0, 1.0e9), (0, 1.1e9)],
+            "code out of range": [(0, 1.0e9), (2048, 1.1e9)],
+            "garbled": [(0, 1.0e9), (512, "x")],
+        }
+        for name, points in bad.items():
+            with self.subTest(name):
+                with self.assertRaises((RingError, ValueError)):
+                    ring.code_for(points, 1.05e9)
+
+    def test_nearest_band(self):
+        mids = [0.5e9 * 1.04**band for band in range(ring.BANDS)]
+        self.assertEqual(ring.nearest_band(mids, mids[20] * 1.01), 20)
+        self.assertEqual(ring.nearest_band(mids, mids[20] * 1.03), 21)
+        self.assertEqual(ring.nearest_band(mids, 0.1e9), 0)
+        self.assertEqual(ring.nearest_band(mids, 9e9), 31)
+        with self.assertRaises(RingError):
+            ring.nearest_band(mids[:-1], 1e9)
+
+    def test_estimate_meets_both_ends(self):
+        guesses = ring.estimate(0.45e9, 1.3e9)
+        self.assertAlmostEqual(guesses[0], 0.45e9, delta=1)
+        self.assertAlmostEqual(guesses[-1], 1.3e9, delta=1)
+        self.assertTrue(all(b > a for a, b in zip(guesses, guesses[1:])))
+
+
+class SweepCaseTest(unittest.TestCase):
+    """A typical-corner sweep written by the bench, with the figures it printed."""
+
+    def test_typical_sweep(self):
+        with open(CASES / "ring_sweep_typical.csv") as handle:
+            rows = [(float(row["f_code0_hz"]), float(row["f_code1023_hz"])) for row in csv.DictReader(handle)]
+        share, pair = ring.band_overlap(rows)
+        (largest, top), (smallest, _) = ring.band_steps(rows)
+        self.assertAlmostEqual(share, 67.65, delta=0.01)
+        self.assertEqual(pair, 30)
+        self.assertAlmostEqual(largest, 5.37, delta=0.01)
+        self.assertEqual(top, 30)
+        self.assertGreater(smallest, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
