@@ -49,12 +49,14 @@ xnm mid_in mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 let samples = 20
 let vh = 0.9
 let per = 1 / 1.2e9
+let high = per / 2 - 100p
 let skews = vector(samples)
 let fails = 0
 let seed = 1
 while seed le samples
   setseed $&seed
   reset
+  alter @vring[pulse] = [ 0 1.8 0.2n 100p 100p $&high $&per ]
   tran 2p 30n 0 10p
   let t_fb = -1
   let t_mid = -1

@@ -22,24 +22,25 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 N = 24
 F_OUT = N * F_REF
-T_FIRST = 10e-9  # first reference edge
-T_RESET = 5e-9  # logic reset released
+T_RAMP = 2e-9  # supply ramp at power-up
+T_RESET = 20e-9  # logic reset released
+T_FIRST = 70e-9  # first reference edge; the bias has started by cycle 0
 SYNC = 2  # edges taken by the logic's reset synchroniser, so cycle 0 is edge SYNC
 PFD_EN_CYCLE = 2  # pfd_en rises on the falling edge after this cycle
 FIRST_COMPARED = PFD_EN_CYCLE + 1
 PHASE_STEP = 1e-9  # feedback lags the first compared reference edge by this much
 HOLD = 16  # accumulator held while the proportional path takes up the step, as on wake
-COMPARED = 45  # reference cycles compared by the PFD in the run
+COMPARED = 40  # reference cycles compared by the PFD in the run
 WINDOW = 20  # cycles judged at the end
 SETTLE_PS = 20.0  # settled once |phase error| stays below this ...
 SETTLE_HOLD = 5  # ... for this many cycles
 STEPS_PER_CYCLE = 50  # kit-notes: 50 time steps an output cycle for frequency
 
 # loop gains from doc/loop_gains.rst, in place of the calibration that comes later
-ICP_CODE = 4
+ICP_CODE = 5
 KI_SHIFT_A = 4
 KI_SHIFT_B = 15  # off
-CHOP = 1
+CHOP = 0
 CHOP_HOLD = 16
 
 RTL = ["rtl/comiro_pkg.sv", "rtl/tdc_decode.sv", "rtl/comiro_ctrl.sv", "rtl/comiro_cosim.sv"]
@@ -51,7 +52,7 @@ LOGIC_OUT = ([f"u{k}" for k in range(31)] + [f"d{k}" for k in range(5)] + [f"b{k
                 "fc_clear", "pd"])
 CORE_PORTS = (["ref_in", "clk_out"] + LOGIC_OUT + [f"q{k}" for k in range(9)]
               + [f"wf{k}" for k in range(8)] + [f"wb{k}" for k in range(8)]
-              + [f"c{k}" for k in range(12)] + ["vdd", "0"])
+              + [f"c{k}" for k in range(12)] + ["vpwr", "0"])
 SAVED = ["v(ref_in)", "v(xcore.fb)", "v(clk_out)", "i(vsupply)"]
 
 
@@ -86,17 +87,35 @@ def reference_pwl(rises, falls, vdd, edge=100e-12):
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def deck(vvp, vdd, rises, falls, t_stop, title):
+def core_without_tdc():
+    """The core with the IRO-TDC left out, for the open-loop run that only times the feedback."""
+    tdc = ("xiro_ctrl ", "xiro ", "xsampler ", "xwrap_counter ")
+    lines = (ROOT / "top/pll_core.spice").read_text().splitlines()
+    kept, skipping = [], False
+    for line in lines:
+        if line.startswith(tdc):
+            skipping = True
+            continue
+        if skipping and line.startswith("+"):
+            continue
+        skipping = False
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def deck(vvp, vdd, rises, falls, t_stop, title, core=None):
     bridge_in = " ".join(f"d_{net}" for net in LOGIC_IN)
     bridge_out = " ".join(f"l_{net}" for net in LOGIC_OUT)
     lines = [
         f"* {title}",
         spice.signoff_header().rstrip(),
-        f".include {ROOT / 'top/pll_core.spice'}",
+        core or f".include {ROOT / 'top/pll_core.spice'}",
         ".options num_threads=1 method=trap klu",
         "",
-        "* supply and the clock-tree load",
-        f"vsupply vdd 0 {vdd}",
+        # The supply net is not called vdd: with the header's .param vdd, a top-level node of
+        # that name left the whole core unpowered in ngspice 45.
+        "* supply, ramped at power-up, and the clock-tree load",
+        f"vsupply vpwr 0 pwl(0 0 {T_RAMP:.3e} {vdd})",
         "cload clk_out 0 0.5p",
         "",
         "* reference and reset through a driver's source impedance",
@@ -116,12 +135,19 @@ def deck(vvp, vdd, rises, falls, t_stop, title):
         "aout [" + bridge_out + "] [" + " ".join(f"a_{net}" for net in LOGIC_OUT) + "] to_analog",
     ]
     lines += [f"r_{net} a_{net} {net} 1k" for net in LOGIC_OUT]
+    if core:
+        lines += [f"r_{net} {net} 0 1meg" for net in LOGIC_IN[2:]]
     max_step = 1 / (STEPS_PER_CYCLE * F_OUT)
     lines += [
         "",
         ".save " + " ".join(SAVED),
-        f".tran {max_step:.4e} {t_stop:.6e} 0 {max_step:.4e}",
+        # Start from power-up rather than an operating point: the DC solution of the whole core
+        # can land where the ring's poly resistor has a negative voltage coefficient.
+        f".tran {max_step:.4e} {t_stop:.6e} 0 {max_step:.4e} uic",
         ".control",
+        # XSPICE drops trtol to 1 for the bridges; the logic is clocked at 50 MHz and the
+        # maximum step bounds the error, so the usual 7 serves and the run is a third faster.
+        "set xtrtol=7",
         "run",
         "wrdata waves.txt " + " ".join(SAVED),
         "rusage totaltime",
@@ -155,9 +181,10 @@ def main():
     rises = reference_edges(count, 0.0, count)
     falls = [t + T_REF / 2 for t in rises]
     t_stop = rises[first] + T_REF / 2
+    # The IRO-TDC neither loads nor drives the ring and divider, so it is left out of this run.
     vvp = compile_logic(workdir, "open", band, code, 255)
-    _, time, waves = run_deck(deck(vvp, vdd, rises, falls, t_stop, "comiro open-loop start"),
-                              workdir, "open")
+    _, time, waves = run_deck(deck(vvp, vdd, rises, falls, t_stop, "comiro open-loop start",
+                                   core_without_tdc()), workdir, "open")
     release = rises[first - 1] + T_REF / 2
     fb = measure.crossings(time, waves["v(xcore.fb)"], half)
     later = fb[fb > release]
@@ -182,6 +209,9 @@ def main():
     fb = measure.crossings(time, waves["v(xcore.fb)"], half)
     out = measure.crossings(time, waves["v(clk_out)"], half)
     errors = measure.phase_errors(ref, fb)
+    print(f"first_error_ps = {errors[0] * 1e12:.1f}")
+    if not 0.5 * PHASE_STEP < errors[0] < 1.2 * PHASE_STEP:
+        raise SystemExit(f"the first compared pair is {errors[0] * 1e12:.0f} ps apart, not the {PHASE_STEP * 1e12:.0f} ps set up")
     t_start, t_end = measure.last_cycles(ref, WINDOW)
     settled = measure.settled_cycle(errors * 1e12, SETTLE_PS, SETTLE_HOLD)
 

@@ -55,6 +55,8 @@ def fine_phase(taps):
     """Position of the IRO within its period, 0 to 17, from the sampled taps q0..q8."""
     p = _bits(taps, TAPS, "taps")
     s = [bit ^ (j % 2) for j, bit in enumerate(p)]
+    if not is_johnson(s):
+        raise DecodeError(f"taps {''.join(map(str, p))} hold a bubble")
     count = sum(s)
     return count - 1 if s[0] else STATES - 1 - count
 
@@ -83,7 +85,8 @@ def unwrapped_phase(taps, forward, backward):
 def period_codes(phases, orders):
     """Code of each reference period from consecutive phases, negated where the order was 0.
 
-    phases[k] is sampled at the end of period k - 1; orders[k] is the order of period k - 1.
+    phases[k] is sampled at the end of period k and orders[k] is the order of period k, so the
+    first period only gives the starting phase.
     """
     if len(phases) != len(orders):
         raise DecodeError("phases and orders differ in length")
@@ -121,6 +124,9 @@ def level_pwl(first, changes, vdd, tstop):
     return _pwl(points)
 
 
+CELL_DIR = spice.ROOT / "cells"
+
+
 def corner_setup(corner):
     """Model header, supply and temperature, from signoff when it runs the bench."""
     if os.environ.get("SIGNOFF_HEADER"):
@@ -131,7 +137,7 @@ def corner_setup(corner):
         return head, spice.supply()
     process, temp, vdd = CORNERS[corner]
     head = spice.kit_header(process) + f".temp {temp}\n"
-    head += "".join(f".include {spice.ROOT / 'cells' / (cell + '.spice')}\n" for cell in CELLS)
+    head += "".join(f".include {CELL_DIR / (cell + '.spice')}\n" for cell in CELLS)
     return head, vdd
 
 
@@ -226,14 +232,28 @@ def read_states(workdir, refs, outputs, vdd):
 
 
 def run_codes(corner, workdir, name, offsets, orders):
-    """Codes of periods 1.. of a run; period 0 starts the IRO and gives no code."""
+    """Codes of periods 1.. of a run; period 0 starts the IRO and gives no code.
+
+    A state that does not decode gives no phase, and the codes on either side of it are None.
+    """
     text, refs, outputs, vdd = deck(corner, len(offsets), offsets=offsets, orders=orders)
     _, cpu = simulate(workdir, name, text)
     states = read_states(workdir, refs, outputs, vdd)
-    phases = [unwrapped_phase(*s) for s in states]
-    bubbles = sum(not is_johnson([q ^ (j % 2) for j, q in enumerate(s[0])]) for s in states)
-    codes = period_codes(phases, orders[:len(phases)])
-    return codes, phases, bubbles, cpu
+    phases = []
+    bad = []
+    for k, state in enumerate(states):
+        try:
+            phases.append(unwrapped_phase(*state))
+        except DecodeError as error:
+            phases.append(None)
+            bad.append(f"period {k}: {error}")
+    codes = []
+    for k in range(1, len(phases)):
+        if phases[k - 1] is None or phases[k] is None:
+            codes.append(None)
+        else:
+            codes.append(period_codes(phases[k - 1:k + 1], orders[k - 1:k + 1])[0])
+    return codes, phases, bad, cpu
 
 
 def crossings(t, v, level):
@@ -257,7 +277,7 @@ def run_frequency(corner, workdir):
             raise spice.SpiceError(f"{corner}: only {len(edges)} IRO edges {label}")
         result[f"f_{label}_ghz"] = (len(edges) - 1) / (edges[-1] - edges[0]) / 1e9
         window = (t >= edges[0]) & (t <= edges[-1])
-        result[f"i_{label}_ua"] = -np.trapz(data["i"][window], t[window]) / (edges[-1] - edges[0]) * 1e6
+        result[f"i_{label}_ua"] = -np.trapezoid(data["i"][window], t[window]) / (edges[-1] - edges[0]) * 1e6
     result["f_diff_pct"] = 100 * (result["f_fwd_ghz"] / result["f_bwd_ghz"] - 1)
     return result, cpu
 
@@ -272,7 +292,11 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", "/tmp/work/tdc/bench"))
     parser.add_argument("--only", choices=("frequency", "thesis", "chop", "zero"), action="append")
+    parser.add_argument("--cells", help="folder of the four cells, in place of the repository's")
     args = parser.parse_args()
+    if args.cells:
+        global CELL_DIR
+        CELL_DIR = Path(args.cells).resolve()
     jobs = args.only or ["frequency", "thesis", "chop", "zero"]
     work = Path(args.work)
     corner = args.corner
@@ -290,29 +314,42 @@ def main():
         if mode not in jobs:
             continue
         orders = [1] * len(sweep) if mode == "thesis" else [1 - (k // 4) % 2 for k in range(len(sweep))]
-        codes, _, bubbles, cpu = run_codes(corner, work, f"{mode}_{corner}", sweep, orders)
-        x = np.array(sweep[1:len(codes) + 1]) * 1e12
-        y = np.array(codes, dtype=float)
+        codes, _, bad, cpu = run_codes(corner, work, f"{mode}_{corner}", sweep, orders)
+        good = np.array([c is not None for c in codes])
+        x = np.array(sweep[1:len(codes) + 1])[good] * 1e12
+        y = np.array([c for c in codes if c is not None], dtype=float)
+        print(f"{mode}_codes = {' '.join(str(c) for c in codes)}")
+        for line in bad:
+            print(f"{mode}_bad_state: {line}")
+        print(f"{mode}_bad_states = {len(bad)}")
+        print(f"cpu_{mode}_s = {cpu:.1f}")
+        if len(y) < 4:
+            print(f"{mode}: too few decoded periods to fit")
+            failed = True
+            continue
         slope, intercept = fit_line(x, y)
         miss = np.abs(y - (slope * x + intercept)) >= STATES / 2
         if miss.any():
             slope, intercept = fit_line(x[~miss], y[~miss])
-        print(f"{mode}_codes = {' '.join(str(c) for c in codes)}")
+        residual = y[~miss] - (slope * x[~miss] + intercept)
         print(f"{mode}_lsb_ps = {1 / slope:.4g}")
         print(f"{mode}_zero_ps = {-intercept / slope:.4g}")
+        print(f"{mode}_residual_rms_lsb = {np.sqrt(np.mean(residual ** 2)):.3g}")
         print(f"{mode}_wrap_errors = {int(miss.sum())}")
-        print(f"{mode}_tap_bubbles = {bubbles}")
-        print(f"cpu_{mode}_s = {cpu:.1f}")
         if mode == "thesis":
             print(f"lsb_ps = {1 / slope:.4g}")
-        failed |= bool(miss.any())
+        failed |= bool(miss.any()) or bool(bad)
 
     if "zero" in jobs:
         offsets = [0.0] * 12
-        codes, phases, bubbles, cpu = run_codes(corner, work, f"zero_{corner}", offsets, [1] * 12)
+        codes, phases, bad, cpu = run_codes(corner, work, f"zero_{corner}", offsets, [1] * 12)
         print(f"zero_offset_codes = {' '.join(str(c) for c in codes)}")
         print(f"zero_offset_phases = {' '.join(str(p) for p in phases)}")
+        for line in bad:
+            print(f"zero_bad_state: {line}")
+        print(f"zero_bad_states = {len(bad)}")
         print(f"cpu_zero_s = {cpu:.1f}")
+        failed |= bool(bad)
     return 1 if failed else 0
 
 

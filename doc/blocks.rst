@@ -128,7 +128,8 @@ IRO-TDC
      - ``ref p0 p4 wf0..wf7 wb0..wb7 vdd vss``
      - Two eight-stage Johnson counters. ``wf`` advances on each rising ``p0`` while ``p4`` is
        low (a forward wrap), ``wb`` on each falling ``p0`` while ``p4`` is low (a backward wrap).
-       Both are sampled on the rising ``ref``.
+       A flip-flop takes ``p4`` on each ``p0`` edge, and the counters are clocked from a delayed
+       ``p0``. Pulsed latches read both counts one count delay after the rising ``ref``.
 
 With ``s[j] = p[j] xor (j odd)``, the taps form an 18-state Johnson sequence, and the fine phase
 is ``s0 ? popcount(s) - 1 : 17 - popcount(s)``, which rises by one a stage delay in forward

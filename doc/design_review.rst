@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by readers who had only the requirements
-and the plan and who worked concrete cases through it by hand and with small discrete-time
-models. A second reading of the plan and the requirements added the cases R1 to R6. Each
-finding below states the failing case, how severe it is, what we changed, and the test or run
-that covers it. "Not yet run" names the part that will run it.
+The plan was reviewed before any circuit was drawn. Concrete cases were worked through it by
+hand and with small discrete-time models, using only the requirements and the plan. A second
+reading of both added the cases R1 to R6. Each finding below states the failing case, how severe
+it is, what we changed, and the test or run that covers it. "Not yet run" names the part that
+will run it.
 
 Findings on the plan
 --------------------
@@ -27,8 +27,11 @@ Findings on the plan
      - Chopping: the logic swaps the IRO's direction order and negates the codes of swapped
        periods, so the driver mismatch cancels over each pair of orders. The thesis controller
        (order held at 1) stays as a mode.
-     - Not yet run: the tdc bench with 20 mismatch samples, chopped and unchopped. The decode
-       and negation are covered by the logic's unit tests (tests/rtl).
+     - The tdc bench's chop job and the first chopped lock runs found a code error of about
+       29 LSB in the first period after every order swap (see the design note on the swap error), so the
+       lock run in sign-off runs with chop off until it is mended. Not yet run: the tdc bench
+       with 20 mismatch samples, chopped and unchopped. The decode and negation are covered by
+       the logic's unit tests (tests/rtl).
    * - F2
      - blocker
      - Bands 9 % apart with a DAC reaching 11 % overlap by only 18 %, and a binary MIM bank
@@ -68,14 +71,16 @@ Findings on the plan
      - Kp measured by a count with the pump forced up, the DAC gain from codes 0 and 1023 over
        64 periods, Kp centred at 0.21 with the zero at a seventh of the crossover.
      - Not yet run: the model's bandwidth and peaking rows over N and corners with ±1 count in
-       each calibration count. The gains of the first loop are in doc/loop_gains.rst.
+       each calibration count. The gains of the first loop are derived on the loop gains page.
    * - F7
      - major
      - In integer-N lock the IRO's increment is zero every period, the dead zone's own case, so
        the integral path stops anywhere inside half the zone.
      - Enable devices shared by all IRO stages to keep the skew small, and the order held for
        several periods so that sub-LSB errors accumulate (see R2).
-     - Not yet run: the tdc bench's dead-zone sweep at typical (tdc.dead_zone_ps).
+     - Not yet run: the tdc bench's dead-zone sweep at typical (tdc.dead_zone_ps). Its
+       zero-offset job at typical stopped on a sampler output left at 0.94 V, because the TSPC
+       flip-flops do not regenerate a tap that moves at the sampling instant.
    * - F8
      - major
      - The spur target contradicted its own formula: at Kp 0.25, 55 to 75 ps of offset and 5 %
@@ -118,8 +123,9 @@ Second reading
        and the static error can reach 105 ps.
      - The order is held for CHOP_HOLD periods (16) before it is swapped, so within each run of
        equal order the IRO accumulates the error with first-order shaping.
-     - tests/rtl (order held and swapped, codes negated); the lock run at typical runs chopped.
-       Not yet run: the tdc bench's dead-zone sweep with the ripple budgeted.
+     - tests/rtl (order held and swapped, codes negated). The chopped transistor runs show the
+       swap error of F1, so the lock run is unchopped for now. Not yet run: the tdc bench's
+       dead-zone sweep with the ripple budgeted.
    * - R3
      - major
      - With a 1 % difference between the IRO directions the single codes of a locked loop run

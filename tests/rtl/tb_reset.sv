@@ -14,6 +14,7 @@ module tb_reset;
   wire [0:59] out_bus;
   int errors = 0;
   int checks = 0;
+  logic [0:59] ever_unknown = '0;
 
   wire [0:38] in_bus = {clk, rst_n, q[0], q[1], q[2], q[3], q[4], q[5], q[6], q[7], q[8],
                         wf[0], wf[1], wf[2], wf[3], wf[4], wf[5], wf[6], wf[7],
@@ -31,6 +32,8 @@ module tb_reset;
 
   task automatic check(input string when);
     checks++;
+    for (int k = 0; k < 60; k++)
+      if (out_bus[k] !== 1'b0 && out_bus[k] !== 1'b1) ever_unknown[k] = 1'b1;
     if ($isunknown(out_bus)) begin
       errors++;
       $error("unknown output %b %s", out_bus, when);
@@ -66,7 +69,8 @@ module tb_reset;
     #1 check("after a second reset");
     #(3 * PERIOD) check("during the second reset");
 
-    if (errors > 0) $fatal(1, "tb_reset: %0d unknown outputs", errors);
+    $display("unknown_outputs = %0d", $countones(ever_unknown));
+    if (errors > 0) $fatal(1, "tb_reset: %0d checks saw unknown outputs", errors);
     $display("PASS tb_reset (%0d checks)", checks);
     $finish;
   end
