@@ -92,7 +92,50 @@ Run: ``signoff sim signoff/comiro.toml loop``, every block on transistors and th
 Icarus through d_cosim, N = 24, from preset band and code with a 1 ns phase error, 40 compared
 reference cycles. Figures are over the last 20 cycles. Schematic.
 
-LOOP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - Preset band, code (ring bench at the corner)
+     - 28, 603
+     - 31, 568
+     - 24, 456
+     -
+   * - Frequency error, last 20 cycles
+     - 60 ppm
+     - 18 ppm
+     - 154 ppm (missed)
+     - 100 ppm
+   * - Mean phase error, last 20 cycles
+     - 41 ps
+     - 192 ps (missed)
+     - 75 ps
+     - 80 ps
+   * - Supply power, 0.5 pF load
+     - 8.3 mW
+     - 7.5 mW
+     - 9.3 mW
+     - 40 mW at typical
+   * - Reference spur
+     - -32.6 dBc
+     - -24.2 dBc (missed)
+     - -40.0 dBc
+     - -32 dBc at slow, extracted IRO
+   * - CPU time of the run
+     - 51 min
+     - 46 min
+     - 55 min
+     -
+
+The run holds the order at 1 (chop off), because the chopped runs met a code error at every
+order swap (see the design note on it). The power leaves out the logic, which runs in Icarus.
+At slow the unchopped TDC reads zero about 95 ps early, and the integral path was still pulling
+in the preset's 1270 ppm when the run ended. At fast the integral path was still moving over the
+last 20 cycles. The spur is taken from the same unsettled runs.
 
 IRO-TDC
 -------

@@ -113,9 +113,12 @@ Second reading
      - Calibrated at -40 °C, the die heats to 125 °C. The band stays, the DAC spans about ±6 %
        from mid-code, and the ring's current follows the constant-gm bias, so the accumulator
        reaches its end stop and each further 1 % of drift costs about 0.95 ns of phase error.
-     - Open. The ring's bias must be compensated and the DAC span sized for the remaining drift
-       from any accepted code.
-     - Not yet run: a bench that holds band and code from one temperature extreme to the other.
+     - Open. A compensated bias (a beta-multiplier current summed with a threshold-referenced
+       one) and a wider DAC bring the drift to about 4 %, but their first lock run at typical
+       missed the phase row, so they are not in the cells yet.
+     - The drift bench holds band and code from one temperature and supply end to the other.
+       With the present bias it needs codes -637 to 1691 at typical (outside 0 to 1023), and
+       with the candidate 411 to 659. It joins sign-off with the bias that passes it.
    * - R2
      - major
      - Chopping every period moves the IRO phase by +δ and then -δ, so the error never

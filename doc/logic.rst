@@ -53,6 +53,10 @@ pair of runs, and within each run of equal order the IRO still accumulates a sub
 the code keeps its first-order noise shaping. Swapping every period would remove that shaping
 and leave a dead zone one LSB wide.
 
+On transistors the first period after each swap reads about 29 LSB high, because that period
+has no reversal at its reference edge to balance the one at its end (see the design note on the
+swap error). Until the decoder or the controller handles it, the lock run runs with chop off.
+
 The reference edge loads the order bit into ``iro_ctrl`` every period, and the decoder negates
 using the order that was applied to that same period. No direction state lives in the IRO
 alone, so a missing mid edge or an odd number of standby periods cannot leave the logic and the

@@ -175,6 +175,15 @@ unless ``--workdir`` is given. The logic is compiled per run with Icarus, as giv
 ``rtl/comiro_cosim.sv``, which also lists the order of the d_cosim nodes, and
 ``tests/rtl/cosim_smoke.sp`` is the smallest deck that runs it in ngspice.
 
+Transistor lock run
+-------------------
+
+The lock run on transistors uses ``ICP`` = 5 (50 uA), one step above the twin's choice, because
+at 40 uA the proportional path shrank the error by only 0.81 a cycle. With 50 uA the error fell
+from 942 ps to 5 ps in 12 cycles at typical. Ki stays at ``KI_SHIFT_A`` = 4, and the run holds
+the order at 1 (chop off) for the reason given in the design note on the swap error. The
+integral path starts at ``INT_EN_CYCLE`` = 19 as above.
+
 Twin parameters
 ---------------
 

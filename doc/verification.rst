@@ -52,7 +52,8 @@ Rules for the benches still to come
 - The tdc bench finds the zero from two offsets outside the dead zone, chopped, for each of 20
   mismatch samples with fixed seeds, and adds half the measured dead zone to the static phase
   error.
-- A drift bench holds band, DAC code and gains from calibration at one temperature extreme and
-  runs the loop at the other, in both directions and in standby. The ring alone moves -13 % at
-  -40 °C and +12 % at 125 °C at a fixed band and code (ring bench, typical models), which is more
-  than the DAC span, so this bench is expected to fail until the ring's bias is compensated.
+- The drift bench (``benches/drift.py``) presets band and code for 1.2 GHz and 600 MHz at the
+  corner, then finds the DAC code that holds each at the other temperature end and at both
+  supply ends with the band held. Every such code must lie within 0 to 1023. With the present
+  bias it needs -637 to 1691 at typical, so it joins sign-off together with a compensated bias.
+  Standby and a held loop at the other temperature come with the model.

@@ -21,7 +21,28 @@ code into the current DAC that sets the ring's frequency. There is no loop-filte
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from ngspice on the kit's transistors, simulated from the hand-written
+netlists with estimated wire loads ("schematic"). None comes from the loop model or an extracted
+layout yet. The lock runs are `signoff sim signoff/comiro.toml loop` at each corner, and the
+range runs `signoff sim signoff/comiro.toml ring`; `signoff run` in CI repeats both.
+
+| Row (specification limit) | Typical | Slow | Fast | Run, source |
+|---|---|---|---|---|
+| Lowest frequency (at most 600 MHz) | 459 MHz | 400 MHz | 566 MHz | ring bench, transistors |
+| Highest frequency (at least 1.2 GHz) | 1473 MHz | 1273 MHz | 1755 MHz | ring bench, transistors |
+| Least band overlap (at least 20 %) | 67.7 % | 61.7 % | 70.5 % | ring bench, transistors |
+| Lock, frequency error (at most 100 ppm) | 60 ppm | 18 ppm | 154 ppm, missed | loop bench, transistors |
+| Lock, mean phase error (at most 80 ps) | 41 ps | 192 ps, missed | 75 ps | loop bench, transistors |
+| Power at 1.2 GHz (at most 40 mW, typical) | 8.3 mW | | | loop bench, transistors, logic excluded |
+| Reference spur (at most -32 dBc, slow, extracted IRO) | | -24.2 dBc, missed | | loop bench, transistors, IRO not extracted |
+| IRO-TDC LSB | 27.6 ps | | | tdc bench thesis-mode sweep, transistors |
+
+The lock runs start from preset band and code with a 1 ns phase error and run 40 compared
+cycles with chop off; the rows are judged over the last 20. They take 51, 46 and 55 minutes of
+CPU at typical, slow and fast. Cold lock, relock, bandwidth, peaking, jitter, static phase error
+under mismatch and the model's agreement wait for the loop model, the noise bench and the tdc
+bench's mismatch run, and stand in `signoff/pending` with every other open item. The datasheet
+(`doc/datasheet.rst`) has the details, and `doc/lock_typical.png` shows the typical lock run.
 
 ## Using it
 
