@@ -1,81 +1,71 @@
-* comiro pfd and cpump: charge per reference cycle against phase error
-* Typical corner. For slow and fast, change the .lib corner, vs and .temp.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/pfd.spice
-.include ../cells/cpump.spice
-* xmu damps the trapezoidal ringing in the measured branch current, and the tight reltol keeps
-* the per-cycle charge error near 0.05 fC.
+* comiro pfd and cpump: charge into the ring's control node each reference cycle against phase error
+* xmu damps the trapezoidal ringing of the sensed branch current, and the tight reltol keeps the
+* error of each 20 ns integral near 0.05 fC.
 .options num_threads=1 method=trap xmu=0.49 reltol=1e-5
-.param vs=1.8
-.temp 27
-.csparam vsup={vs}
-.csparam ncycles=27
+.csparam vsup={vdd}
+.csparam ncycles=17
 .csparam nwarm=2
 
-* supplies and controls, code 3
-vdd vdd 0 {vs}
-ven en 0 {vs}
+* code 16, 40 uA
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
 vforce force 0 0
-vi0 i0 0 {vs}
-vi1 i1 0 {vs}
+vi0 i0 0 0
+vi1 i1 0 0
 vi2 i2 0 0
 vi3 i3 0 0
+vi4 i4 0 {vdd}
 iib vdd ib 20u
 
-* 50 MHz reference and feedback through 1 kOhm with 100 ps edges
-* After two aligned cycles, fb steps through the phase errors listed in the control block.
-vrefs refs 0 pulse(0 {vs} 5n 100p 100p 9.9n 20n)
+* reference and feedback through 1 kOhm with 100 ps edges
+* After two aligned cycles, fb steps through the phase errors listed in the control section.
+vrefs refs 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rref refs ref 1k
 vfbs fbs 0 pwl(0 0
-+ 5n 0 5.1n {vs} 15n {vs} 15.1n 0
-+ 25n 0 25.1n {vs} 35n {vs} 35.1n 0
-+ 44n 0 44.1n {vs} 54n {vs} 54.1n 0
-+ 64.5n 0 64.6n {vs} 74.5n {vs} 74.6n 0
-+ 84.7n 0 84.8n {vs} 94.7n {vs} 94.8n 0
-+ 104.8n 0 104.9n {vs} 114.8n {vs} 114.9n 0
-+ 124.85n 0 124.95n {vs} 134.85n {vs} 134.95n 0
-+ 144.9n 0 145n {vs} 154.9n {vs} 155n 0
-+ 164.93n 0 165.03n {vs} 174.93n {vs} 175.03n 0
-+ 184.95n 0 185.05n {vs} 194.95n {vs} 195.05n 0
-+ 204.97n 0 205.07n {vs} 214.97n {vs} 215.07n 0
-+ 224.98n 0 225.08n {vs} 234.98n {vs} 235.08n 0
-+ 244.99n 0 245.09n {vs} 254.99n {vs} 255.09n 0
-+ 264.995n 0 265.095n {vs} 274.995n {vs} 275.095n 0
-+ 285n 0 285.1n {vs} 295n {vs} 295.1n 0
-+ 305.005n 0 305.105n {vs} 315.005n {vs} 315.105n 0
-+ 325.01n 0 325.11n {vs} 335.01n {vs} 335.11n 0
-+ 345.02n 0 345.12n {vs} 355.02n {vs} 355.12n 0
-+ 365.03n 0 365.13n {vs} 375.03n {vs} 375.13n 0
-+ 385.05n 0 385.15n {vs} 395.05n {vs} 395.15n 0
-+ 405.07n 0 405.17n {vs} 415.07n {vs} 415.17n 0
-+ 425.1n 0 425.2n {vs} 435.1n {vs} 435.2n 0
-+ 445.15n 0 445.25n {vs} 455.15n {vs} 455.25n 0
-+ 465.2n 0 465.3n {vs} 475.2n {vs} 475.3n 0
-+ 485.3n 0 485.4n {vs} 495.3n {vs} 495.4n 0
-+ 505.5n 0 505.6n {vs} 515.5n {vs} 515.6n 0
-+ 526n 0 526.1n {vs} 536n {vs} 536.1n 0)
++ 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0
++ 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0
++ 44n 0 44.1n {vdd} 54n {vdd} 54.1n 0
++ 64.7n 0 64.8n {vdd} 74.7n {vdd} 74.8n 0
++ 84.9n 0 85n {vdd} 94.9n {vdd} 95n 0
++ 104.95n 0 105.05n {vdd} 114.95n {vdd} 115.05n 0
++ 124.98n 0 125.08n {vdd} 134.98n {vdd} 135.08n 0
++ 144.99n 0 145.09n {vdd} 154.99n {vdd} 155.09n 0
++ 164.995n 0 165.095n {vdd} 174.995n {vdd} 175.095n 0
++ 185n 0 185.1n {vdd} 195n {vdd} 195.1n 0
++ 205.005n 0 205.105n {vdd} 215.005n {vdd} 215.105n 0
++ 225.01n 0 225.11n {vdd} 235.01n {vdd} 235.11n 0
++ 245.02n 0 245.12n {vdd} 255.02n {vdd} 255.12n 0
++ 265.05n 0 265.15n {vdd} 275.05n {vdd} 275.15n 0
++ 285.1n 0 285.2n {vdd} 295.1n {vdd} 295.2n 0
++ 305.3n 0 305.4n {vdd} 315.3n {vdd} 315.4n 0
++ 326n 0 326.1n {vdd} 336n {vdd} 336.1n 0)
 rfb fbs fb 1k
 
-* blocks under test
 xpfd ref fb en up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb force i0 i1 i2 i3 ib pout vdd 0 cpump
+xcp up upb dn dnb force i0 i1 i2 i3 i4 ib pout vdd 0 cpump
 vsense pout vctrl 0
+cw_up up 0 3f
+cw_upb upb 0 3f
+cw_dn dn 0 3f
+cw_dnb dnb 0 3f
 
-* ring control node: R to the diode Md, 250 uA from the DAC, tail gate load
-xr vctrl md 0 sky130_fd_pr__res_high_po_0p69 l=3.5
-xmd md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-idac md 0 250u
-xcg vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+* The ring is the load, held stopped with 150 uA of DAC current on md, so vctrl sees R, Md and
+* the tail's gate as in the core. The nodeset keeps the operating point away from the false
+* solution of the ring's poly resistor.
+vren ren 0 0
+imdr vdd mdr 150u
+xmdr mdr mdr 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdo md mdr 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xring md vctrl 0 0 0 0 0 ren ringout vdd 0 ring
+cw_vctrl vctrl 0 5f
+.nodeset v(md)={vdd-0.7} v(vctrl)={vdd-0.7}
 
 .save i(vsense) v(vctrl) v(up) v(dn)
-.tran 10p 540n
+.tran 10p 340n
 
 .control
 run
-compose phase values (-1000) (-500) (-300) (-200) (-150) (-100) (-70) (-50) (-30) (-20) (-10) (-5) 0 5 10 20 30 50 70 100 150 200 300 500 1000
-let charge = phase*0
-let up_width = phase*0
-let dn_width = phase*0
+compose phase values (-1000) (-300) (-100) (-50) (-20) (-10) (-5) 0 5 10 20 50 100 300 1000
 let h = vsup/2
 let bad = 0
 let k = nwarm
@@ -84,42 +74,25 @@ while k < ncycles
   let tb = ta + 20e-9
   let q = 1
   meas tran q integ i(vsense) from=$&ta to=$&tb
-  if q = 1
-    let bad = bad + 1
-  end
-  let idx = k - nwarm
-  let charge[idx] = -q*1e15
   let wu = 1
   let wd = 1
   meas tran wu trig v(up) val=$&h rise=1 td=$&ta targ v(up) val=$&h fall=1 td=$&ta
   meas tran wd trig v(dn) val=$&h rise=1 td=$&ta targ v(dn) val=$&h fall=1 td=$&ta
-  if wu = 1 or wd = 1
+  if q = 1 or wu = 1 or wd = 1
     let bad = bad + 1
   end
-  let up_width[idx] = wu*1e12
-  let dn_width[idx] = wd*1e12
+  let idx = k - nwarm
+  let p = phase[idx]
+  let c = -q*1e15
+  let wu = wu*1e12
+  let wd = wd*1e12
+  echo "charge_row $&p $&c $&wu $&wd"
   let k = k + 1
 end
 if bad > 0
   echo "ERROR: $&bad cycle measurements failed"
-else
-  echo "phase_ps charge_fC up_ps dn_ps (positive charge for up, taken from vctrl)"
-  let j = 0
-  while j < length(phase)
-    let p = phase[j]
-    let c = charge[j]
-    let wu = up_width[j]
-    let wd = dn_width[j]
-    echo $&p $&c $&wu $&wd
-    let j = j + 1
-  end
-  let q0 = charge[12]
-  let gain_near = (charge[14] - charge[10])/20e-3
-  let gain_100 = (charge[19] - charge[5])/200e-3
-  let gain_1000 = (charge[24] - charge[0])/2000e-3
-  meas tran vctrl_min min v(vctrl)
-  meas tran vctrl_max max v(vctrl)
-  print q0 gain_near gain_100 gain_1000
 end
+meas tran vctrl_min min v(vctrl)
+meas tran vctrl_max max v(vctrl)
 .endc
 .end

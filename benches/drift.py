@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
-"""Drift bench: the DAC code that holds the ring's frequency at a preset band over temperature and supply."""
+"""Drift bench: a calibrated band and code held from the corner's temperature to -40 and 125 C."""
 
 import argparse
-import contextlib
 import csv
 import math
 import os
-import resource
+import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -17,18 +18,33 @@ import spice  # noqa: E402
 from spice import SpiceError  # noqa: E402
 
 TARGETS = (1.2e9, 0.6e9)  # N = 24 and N = 12
-TEMPERATURES = (-40, 125)
-SUPPLIES = (1.71, 1.89)  # ends of the specified supply range
-CODES = (0, 256, 512, 768, ring.TOP_CODE)
-CELLS = ("bias", "idac", "ring", "outbuf")
+TEMPERATURES = (-40.0, 125.0)
+PUMP_CODE = 16  # 40 uA, the pump setting the calibration's Kp count uses
+KP_SETTLE = 10e-9  # forced pump current on, vctrl settled within about 1 %
+START = 9e-9  # from the operating point to the first timed edge, while switched-out plates settle
+STEPS = 20  # time steps a period; the temperature ends are compared at the same step
+IRO_START = 3e-9
+IRO_PERIODS = 8
+CELLS = ("bias", "idac", "ring", "outbuf", "cpump", "iro")
 
-# corners for runs outside signoff: lib section, res and cap files, temperature, supply
+# tc of the res_high_po body in the kit's model card, and the share of the sentinel's resistance
+# in its head, which has none
+BODY_TC = (0.514e-3, 0.122e-5, 30.0)
+HEAD_SHARE = 0.077
+SENTINEL_TOLERANCE = 0.01
+
+# corners for runs outside signoff: process, res and cap corner, temperature, supply
 CORNERS = {
-    "typical": ("tt", "nom", "nom", "typical", 27, 1.8),
-    "slow": ("ss", "high", "high", "high", 125, 1.71),
-    "fast": ("ff", "low", "low", "low", -40, 1.89),
+    "typical": ("tt", "nom", 27, 1.8),
+    "slow": ("ss", "high", 125, 1.71),
+    "fast": ("ff", "low", -40, 1.89),
+    "slow_cold": ("ss", "high", -40, 1.71),
+    "fast_hot": ("ff", "low", 125, 1.71),
+    "slow_low_passives": ("ss", "low", 125, 1.71),
+    "fast_high_passives": ("ff", "high", -40, 1.89),
 }
 MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
+RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 
 
 class DriftError(RuntimeError):
@@ -71,14 +87,55 @@ def needed_code(points, target_hz):
     return code_a + (code_b - code_a) * (target_hz - freq_a) / (freq_b - freq_a)
 
 
-def drift_percent(freq, reference):
+def gain_at(points, code):
+    """DAC gain in Hz a code at CODE, the slope of a parabola through the measured points."""
+    rows = _points(points)
+    codes = np.array([row[0] for row in rows], dtype=float)
+    freqs = np.array([row[1] for row in rows])
+    order = min(2, len(rows) - 1)
+    slope = np.polyder(np.polyfit(codes, freqs, order))
+    value = float(np.polyval(slope, code))
+    if not value > 0:
+        raise DriftError(f"DAC gain at code {code:.0f} is {value:g} Hz, not positive")
+    return value
+
+
+def line_at(points, code):
+    """Value at CODE on the straight line through two (code, value) points, extended beyond them."""
     try:
-        valid = freq > 0 and reference > 0
-    except TypeError:
-        valid = False
-    if not valid:
-        raise DriftError(f"frequencies {freq!r} and {reference!r} must be positive")
-    return 100.0 * (freq / reference - 1.0)
+        (code_a, value_a), (code_b, value_b) = sorted((float(c), float(v)) for c, v in points)
+    except (TypeError, ValueError) as error:
+        raise DriftError(f"two (code, value) points are needed ({error})") from None
+    if code_a == code_b or not all(map(math.isfinite, (value_a, value_b))):
+        raise DriftError("two distinct codes with finite values are needed")
+    return value_a + (value_b - value_a) * (code - code_a) / (code_b - code_a)
+
+
+def kp_of(still_hz, forced_hz):
+    """Kp from the frequency without and with the forced pump current: the fractional change."""
+    if not (still_hz > 0 and forced_hz > 0):
+        raise DriftError(f"frequencies {still_hz!r} and {forced_hz!r} must be positive")
+    kp = forced_hz / still_hz - 1.0
+    if not kp > 0:
+        raise DriftError(f"forced pump current moved the ring by {100 * kp:.2f} %, not up")
+    return kp
+
+
+def margins(own, other, starts):
+    """Cases of a calibration that sat at each code of STARTS, held at another temperature.
+
+    OWN and OTHER are (code, Hz) points at the calibration's and at the other temperature, and
+    each start code must be one of OWN's codes. Returns (start, held code, drift in codes, margin),
+    the margin being the held code's distance to the nearer DAC end (negative beyond an end).
+    """
+    table = dict(_points(own))
+    cases = []
+    for start in starts:
+        if start not in table:
+            raise DriftError(f"start code {start} was not measured")
+        held = needed_code(other, table[start])
+        cases.append((start, held, held - start, min(held, ring.TOP_CODE - held)))
+    return cases
 
 
 def largest(values):
@@ -89,46 +146,38 @@ def largest(values):
     return max(values, key=abs)
 
 
-def summary(cases):
-    """Figures from case rows, dicts with code, drift and kind.
+def largest_ratio(ratios):
+    """The ratio furthest from 1 on a log scale, the first of equals."""
+    ratios = [float(ratio) for ratio in ratios]
+    if not ratios or not all(math.isfinite(ratio) and ratio > 0 for ratio in ratios):
+        raise DriftError(f"ratios {ratios} must be positive numbers")
+    return max(ratios, key=lambda ratio: abs(math.log(ratio)))
 
-    The kinds are preset, own (the held code rerun at the corner's condition), cold, hot, low and high.
-    """
-    groups = {}
-    for case in cases:
-        try:
-            groups.setdefault(case["kind"], []).append(case)
-            float(case["code"]), float(case["drift"])
-        except (KeyError, TypeError, ValueError):
-            raise DriftError(f"garbled case {case!r}") from None
-    missing = {"preset", "cold", "hot"} - set(groups)
-    if missing:
-        raise DriftError(f"no {', '.join(sorted(missing))} case")
-    codes = [float(case["code"]) for case in cases]
-    figures = {
-        "drift_code_min": min(codes),
-        "drift_code_max": max(codes),
-        "drift_cold_pct": largest(case["drift"] for case in groups["cold"]),
-        "drift_hot_pct": largest(case["drift"] for case in groups["hot"]),
-    }
-    supply = groups.get("low", []) + groups.get("high", [])
-    if supply:
-        figures["drift_supply_pct"] = largest(case["drift"] for case in supply)
-    return figures
+
+def sentinel_ratio(temp, reference):
+    """Expected current ratio of the res_high_po sentinel at TEMP against REFERENCE (C)."""
+    tc1, tc2, nominal = BODY_TC
+
+    def resistance(celsius):
+        delta = celsius - nominal
+        return HEAD_SHARE + (1 - HEAD_SHARE) * (1 + tc1 * delta + tc2 * delta * delta)
+
+    return resistance(reference) / resistance(temp)
 
 
 # conditions
 
 def corner_files(corner, cells, workdir):
     """Header and netlist of CORNER for runs outside signoff, written into WORKDIR."""
-    process, res, cap, rescap, temp, vdd = CORNERS[corner]
+    process, passives, temp, vdd = CORNERS[corner]
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
     lines = [f"* {corner}"]
     lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
     lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
     lines += [f".include {kit}/continuous/parameters_{part}.spice"
-              for part in (f"fet_{process}", f"res_{res}", f"cap_{cap}")]
+              for part in (f"fet_{process}", f"res_{passives}", f"cap_{passives}")]
     lines += [f".include {kit}/continuous/models_{part}.spice" for part in MODELS]
+    rescap = RESCAP[passives]
     lines += [f".include {kit}/corners/{process}.spice",
               f".include {kit}/corners/{process}/specialized_cells.spice",
               f".include {kit}/rescap/res_{rescap}__cap_{rescap}.spice",
@@ -139,85 +188,329 @@ def corner_files(corner, cells, workdir):
     header.write_text("\n".join(lines) + "\n")
     netlist = workdir / "cells.spice"
     netlist.write_text("".join((Path(cells) / f"{cell}.spice").read_text() for cell in CELLS))
-    return header, netlist, vdd
+    return header, netlist, vdd, temp
 
 
-@contextlib.contextmanager
-def condition(workdir, name, temp=None, vdd=None):
-    """Runs the ring's decks at TEMP (C) and VDD (V) in place of the corner's own."""
-    saved = {key: os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_VDD")}
-    header = Path(workdir) / f"header_{name}.spice"
-    text = f".include {saved['SIGNOFF_HEADER']}\n"
-    if temp is not None:
-        text += f".temp {temp}\n"
-    header.write_text(text)
-    os.environ["SIGNOFF_HEADER"] = str(header)
-    if vdd is not None:
-        os.environ["SIGNOFF_VDD"] = f"{vdd:.6g}"
-    try:
-        yield
-    finally:
-        for key, value in saved.items():
-            if value is None:
-                os.environ.pop(key, None)
-            else:
-                os.environ[key] = value
+def own_temperature():
+    """The corner's temperature, from SIGNOFF_TEMP or else from the header's last .temp card."""
+    if os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"])
+    found = re.findall(r"(?im)^\.temp\s+(\S+)", Path(os.environ["SIGNOFF_HEADER"]).read_text())
+    if not found:
+        raise DriftError("neither SIGNOFF_TEMP nor the header gives the corner's temperature")
+    return float(found[-1])
 
 
-# cases
+def check_netlist():
+    """Refuse a netlist with res_xhigh_po, whose temperature coefficient ngspice drops."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    if re.search(r"res_xhigh_po", text, re.IGNORECASE):
+        raise DriftError("the netlist holds res_xhigh_po, which ngspice simulates without its tc")
 
-def hold(band, code, target_hz, workdir, name):
-    """Code that brings the held BAND back to TARGET_HZ under the current condition.
 
-    Returns (code, Hz at the preset CODE, Hz at the new code or None when the code is out of reach
-    and only extrapolated).
-    """
-    # The guesses sit a fifth low, so that the segments still hold their edges when the ring has
-    # drifted slow, and the time step is set for a ring a fifth fast.
-    codes = sorted(set(CODES) | {code})
-    guesses = [0.8 * target_hz * (0.85 + 0.3 * value / ring.TOP_CODE) for value in codes]
-    measured = ring.simulate([(band, value) for value in codes], guesses, workdir, name, 1.2 * target_hz * 1.15)
-    points = [(value, freq) for value, (freq, _) in zip(codes, measured)]
-    held = dict(points)[code]
-    wanted = needed_code(points, target_hz)
-    if not 0 <= round(wanted) <= ring.TOP_CODE:
-        return wanted, held, None
+def check_temperatures(log, temps):
+    """The analyses in LOG ran, in order, at TEMPS (C): the override reached the simulator."""
+    found = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+    if len(found) != len(temps):
+        raise DriftError(f"the log names {len(found)} analysis temperatures, {len(temps)} expected")
+    for number, (value, temp) in enumerate(zip(found, temps)):
+        if abs(value - temp) > 0.01:
+            raise DriftError(f"analysis {number + 1} ran at {value:g} C, not at {temp:g} C")
 
-    # one run at the code found, and one secant step if it lands more than two codes off
-    check = round(wanted)
-    (freq, _), = ring.simulate([(band, check)], [target_hz], workdir, f"{name}_check")
-    slope = (points[-1][1] - points[0][1]) / ring.TOP_CODE
-    step = round((target_hz - freq) / slope)
-    if abs(step) > 2 and 0 <= check + step <= ring.TOP_CODE:
-        (better, _), = ring.simulate([(band, check + step)], [target_hz], workdir, f"{name}_recheck")
-        if abs(better - target_hz) < abs(freq - target_hz):
-            check, freq = check + step, better
-    return float(check), held, freq
+
+# testbench
+
+def fixture(vdd):
+    """The ring's blocks with the real pump on vctrl."""
+    codes = " ".join(ring._code_names())
+    pump = [vdd if (PUMP_CODE >> bit) & 1 else 0 for bit in range(5)]
+    return f"""
+vsup vdd 0 {vdd}
+vring vddr 0 {vdd}
+vpd pd 0 0
+
+xbias pd ib_dac ib_cp ib_iro vdd 0 bias
+xidac {codes} ib_dac pd md vdd 0 idac
+xring md vctrl b0 b1 b2 b3 b4 en ringout vddr 0 ring
+xoutbuf ringout clk_out vdd 0 outbuf
+xcpump up upb dn dnb force i0 i1 i2 i3 i4 ib_cp vctrl vdd 0 cpump
+
+* pump held idle but for force, at code {PUMP_CODE}
+vup up_drive 0 0
+rup up_drive up 1k
+vupb upb_drive 0 {vdd}
+rupb upb_drive upb 1k
+vdn dn_drive 0 0
+rdn dn_drive dn 1k
+vdnb dnb_drive 0 {vdd}
+rdnb dnb_drive dnb 1k
+""" + "".join(f"vi{bit} i{bit}_drive 0 {level}\nri{bit} i{bit}_drive i{bit} 1k\n"
+              for bit, level in enumerate(pump)) + """
+* next stages: IRO bias diode, prescaler input, clock load
+xirod ib_iro ib_iro 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpsp psin ringout vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpsn psin ringout 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cclk clk_out 0 0.5p
+
+* wires between blocks
+cw_md md 0 3f
+cw_vctrl vctrl 0 5f
+cw_ringout ringout 0 8f
+cw_ib_dac ib_dac 0 3f
+cw_ib_cp ib_cp 0 5f
+cw_ib_iro ib_iro 0 5f
+
+* temperature sentinel
+xsentinel sentinel 0 0 sky130_fd_pr__res_high_po_0p69 l=10
+vsentinel sentinel 0 1
+"""
+
+
+def iro_deck(vdd, title, temps):
+    """The IRO on the bias's constant-gm output, running forward from an all-low start, once at
+    each temperature of TEMPS."""
+    step = 1.0 / (STEPS * 1.6e9)
+    stop = 1e-9 + IRO_START + (IRO_PERIODS + 4) / 0.7e9
+    half = vdd / 2
+    runs = []
+    for number, temp in enumerate(temps):
+        runs += [f"option temp={temp:g}", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                 f"meas tran iro{number}a when v(p0)={half:g} rise=3 td={1e-9 + IRO_START:g}",
+                 f"meas tran iro{number}b when v(p0)={half:g} rise={3 + IRO_PERIODS} td={1e-9 + IRO_START:g}",
+                 "destroy all"]
+    return f"""* {title}
+{spice.signoff_header()}
+vsup vdd 0 {vdd}
+vpd pd 0 0
+xbias pd ib_dac ib_cp ib_iro vdd 0 bias
+xiro iro_en iro_enb iro_run ib_iro p0 p1 p2 p3 p4 p5 p6 p7 p8 vdd 0 iro
+
+* consumers of the other bias outputs, and the sampler inputs on the taps
+xdacd ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=36
+xcpd ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+""" + "".join(f"ctap{tap} p{tap} 0 6f\n" for tap in range(9)) + f"""cw_ib_iro ib_iro 0 5f
+
+* forward; a stopped IRO drains to all-low and starts cleanly only from there, so run rises after 1 ns
+vire iro_en_drive 0 {vdd}
+rire iro_en_drive iro_en 1k
+vireb iro_enb_drive 0 0
+rireb iro_enb_drive iro_enb 1k
+virr iro_run_drive 0 pwl(0 0 1n 0 {1e-9 + ring.EDGE:g} {vdd})
+rirr iro_run_drive iro_run 1k
+
+.options num_threads=1 method=trap
+.control
+option noopiter
+save v(p0)
+""" + "\n".join(runs) + """
+.endc
+.end
+"""
+
+
+def measure_iro(workdir, temps):
+    """The IRO's forward frequency (Hz) at each temperature of TEMPS."""
+    log = spice.run(iro_deck(spice.supply(), "drift iro", temps), workdir, "drift_iro")
+    check_temperatures(log, temps)
+    found = spice.measures(log)
+    freqs = []
+    for number in range(len(temps)):
+        keys = (f"iro{number}a", f"iro{number}b")
+        if not all(key in found for key in keys):
+            raise DriftError(f"drift_iro: measures of the IRO at {temps[number]:g} C are missing")
+        freqs.append(IRO_PERIODS / (found[keys[1]] - found[keys[0]]))
+    return freqs
+
+
+def _run(band, code, f_est, temp, forced=False):
+    """One run of a band and code at TEMP, the pump forced up in a second segment if FORCED."""
+    fastest = 1.1 * f_est * (1.35 if forced else 1.0) * STEPS / ring.STEPS
+    run = ring.plan([(band, code)], [f_est], fastest)
+    segment = run["segments"][0]
+    segment.update(measure=START, stop=segment["stop"] + START - segment["measure"])
+    if forced:
+        start = segment["stop"]
+        length = KP_SETTLE + ring.WINDOW * (ring.MEASURED + 2) / (1.2 * f_est)
+        run["segments"].append(dict(band=band, start=start, stop=start + length,
+                                    measure=start + KP_SETTLE, force=1))
+    run.update(pins=["force"], temp=temp)
+    return run
+
+
+def measure(runs, workdir, name):
+    """Frequency of each segment of RUNS in one session, with the temperature of every run checked
+    and the sentinel's current (A) at the first run of each temperature."""
+    firsts = {}
+    for index, run in enumerate(runs):
+        if run["temp"] not in firsts:
+            firsts[run["temp"]] = index
+            run["saves"] = ["i(vsentinel)"]
+            run["measures"] = [f"meas tran sentinel{index} avg i(vsentinel) from=0 to=0.5n"]
+    results, found, log = ring.run_session(runs, workdir, name, netlist=fixture(spice.supply()))
+    check_temperatures(log, [run["temp"] for run in runs])
+    sentinel = {}
+    for temp, index in firsts.items():
+        if f"sentinel{index}" not in found:
+            raise DriftError(f"{name}: the sentinel's measure at {temp:g} C is missing")
+        sentinel[temp] = -found[f"sentinel{index}"]
+    return [[row[0] for row in rows] for rows in results], sentinel
+
+
+def calibrate(workdir):
+    """Band for each target at the corner's own temperature, chosen at the mid-code."""
+    mids = ring.estimate_segments(*ring.probe(ring.MID_CODE, workdir, "drift_probe"))
+    return {target: ring.nearest_band(mids, target) for target in TARGETS}, mids
 
 
 def run(workdir):
-    vdd = spice.supply()
-    cases = []
+    """Every measurement of the bench.
+
+    Returns the bands, the temperatures by kind, and by kind and target the (code: Hz) points, the
+    code that holds the target, the Kp there, and the IRO frequency and sentinel current by kind.
+    """
+    check_netlist()
+    own = own_temperature()
+    temps = {"own": own, "cold": TEMPERATURES[0], "hot": TEMPERATURES[1]}
+    kinds = ["own"] + [kind for kind in ("cold", "hot") if abs(temps[kind] - own) > 0.01]
+    low, high = ring.accepted_codes()
+    # At its own temperature a target lies between the accepted ends. Elsewhere the code that holds
+    # it can drift up to D_MAX beyond them, so the DAC's ends are measured too.
+    codes = {kind: (low, high) if kind == "own" else (low, 0, high, ring.TOP_CODE) for kind in kinds}
+    bands, mids = calibrate(workdir)
+
+    # The band is checked after the sweep and moved one band towards the target while the target's
+    # code lies outside the accepted codes.
+    for attempt in range(3):
+        runs = []
+        for kind in kinds:
+            for target in TARGETS:
+                f_mid = 0.9 * mids[bands[target]]
+                for code in codes[kind]:
+                    run = _run(bands[target], code, f_mid * (0.8 + 0.35 * code / ring.TOP_CODE), temps[kind])
+                    runs.append(dict(run, kind=kind, target=target))
+        measured, sentinel = measure(runs, workdir, f"drift_codes{attempt}")
+        points = {kind: {target: {} for target in TARGETS} for kind in kinds}
+        for run, freqs in zip(runs, measured):
+            points[run["kind"]][run["target"]][run["code"]] = freqs[0]
+        moved = False
+        for target in TARGETS:
+            code = needed_code(points["own"][target].items(), target)
+            if not low <= code <= high:
+                step = 1 if code > high else -1
+                if not 0 <= bands[target] + step < ring.BANDS:
+                    raise DriftError(f"no band holds {target / 1e6:.0f} MHz within the accepted codes")
+                bands[target] += step
+                moved = True
+        if not moved:
+            break
+    else:
+        raise DriftError("the band search did not settle in three attempts")
+
+    # Kp with the pump forced up, at the code that holds each target at each temperature
+    held = {kind: {target: needed_code(points[kind][target].items(), target) for target in TARGETS}
+            for kind in kinds}
+    runs = []
+    for kind in kinds:
+        for target in TARGETS:
+            code = min(max(round(held[kind][target]), 0), ring.TOP_CODE)
+            runs.append(dict(_run(bands[target], code, 0.9 * target, temps[kind], forced=True),
+                             kind=kind, target=target))
+    measured, _ = measure(runs, workdir, "drift_kp")
+    kp = {kind: {} for kind in kinds}
+    for run, freqs in zip(runs, measured):
+        kp[run["kind"]][run["target"]] = kp_of(freqs[0], freqs[1])
+
+    iro = dict(zip(kinds, measure_iro(workdir, [temps[kind] for kind in kinds])))
+    for kind in ("cold", "hot"):
+        if kind not in kinds:
+            points[kind], held[kind], kp[kind], iro[kind] = points["own"], held["own"], kp["own"], iro["own"]
+    return dict(bands=bands, temps=temps, points=points, held=held, kp=kp, iro=iro,
+                sentinel={kind: sentinel[temps[kind]] for kind in temps})
+
+
+def figures(result):
+    """Printed figures and the rows of the case table from the measurements of run()."""
+    kinds = ("own", "cold", "hot")
+    try:
+        temps, points, held = result["temps"], result["points"], result["held"]
+        for kind in kinds:
+            for part in ("temps", "points", "held", "kp", "iro", "sentinel"):
+                result[part][kind]
+            for part in ("points", "held", "kp"):
+                for target in TARGETS:
+                    result[part][kind][target]
+        for target in TARGETS:
+            result["bands"][target]
+    except (KeyError, TypeError) as error:
+        raise DriftError(f"the measurements lack {error}") from None
+    low, high = ring.accepted_codes()
+
+    # the override must reach the kit's resistors as their card says
+    for kind in ("cold", "hot"):
+        measured = result["sentinel"][kind] / result["sentinel"]["own"]
+        expected = sentinel_ratio(temps[kind], temps["own"])
+        if abs(measured / expected - 1) > SENTINEL_TOLERANCE:
+            raise DriftError(f"sentinel current at {temps[kind]:g} C is {measured:.4f} of its own, "
+                             f"{expected:.4f} expected: the temperature did not reach the resistors")
+
+    out, rows, drift_codes, drift_pct = {}, [], [], []
+    least = None
     for target in TARGETS:
         label = f"{target / 1e6:.0f}"
-        band, code, freq = ring.preset(target, workdir / f"preset_{label}")
-        cases.append(dict(kind="preset", target=target, band=band, temp="own", vdd=vdd,
-                          code=float(code), drift=0.0, freq=freq))
+        own_points = list(points["own"][target].items())
+        for kind in ("cold", "hot"):
+            other = list(points[kind][target].items())
+            for start, code, moved, margin in margins(own_points, other, (low, high)):
+                drift_codes.append(moved)
+                drift_pct.append(100 * (points[kind][target][start] / points["own"][target][start] - 1))
+                least = margin if least is None else min(least, margin)
+                rows.append([label, result["bands"][target], kind, temps[kind], start,
+                             f"{code:.1f}", f"{moved:.1f}", f"{margin:.1f}"])
 
-        # Every drift is taken against a run of the same plan at the corner's own condition, because
-        # the preset's single-code runs read up to 0.5 % apart from it.
-        conditions = [("own", None, None), ("cold", TEMPERATURES[0], None), ("hot", TEMPERATURES[1], None)]
-        conditions += [("low" if supply < vdd else "high", None, supply)
-                       for supply in SUPPLIES if abs(supply - vdd) > 1e-3]
-        reference = None
-        for kind, temp, supply in conditions:
-            name = f"{kind}_{label}"
-            with condition(workdir, name, temp, supply):
-                needed, held, reached = hold(band, code, target, workdir, name)
-            reference = reference or held
-            cases.append(dict(kind=kind, target=target, band=band, temp=temp if temp is not None else "own",
-                              vdd=supply or vdd, code=needed, drift=drift_percent(held, reference), freq=reached))
-    return cases
+        value = {kind: dict(kp=result["kp"][kind][target],
+                            dac_gain=gain_at(points[kind][target].items(), held[kind][target]),
+                            iro=result["iro"][kind]) for kind in temps}
+        for top, bottom in (("hot", "cold"), ("cold", "own"), ("hot", "own")):
+            for quantity in ("kp", "dac_gain", "iro"):
+                out[f"{quantity}_ratio_{top}_{bottom}_{label}"] = value[top][quantity] / value[bottom][quantity]
+        out[f"code_{label}"] = held["own"][target]
+        out[f"kp_{label}"] = value["own"]["kp"]
+        out[f"kp_per_ua_{label}"] = value["own"]["kp"] / (2.5 * PUMP_CODE)
+        out[f"dac_ppm_{label}"] = 1e6 * value["own"]["dac_gain"] / target
+
+    # the loop model's extremes: 125 C over -40 C, the target furthest from 1
+    for quantity in ("kp", "dac_gain", "iro"):
+        out[f"{quantity}_ratio"] = largest_ratio(out[f"{quantity}_ratio_hot_cold_{target / 1e6:.0f}"]
+                                                 for target in TARGETS)
+
+    out["margin_codes"] = least
+    out["drift_codes_max"] = largest(drift_codes)
+    out["drift_pct_max"] = largest(drift_pct)
+    out["d_max"] = ring.D_MAX
+    out["iro_mhz"] = result["iro"]["own"] / 1e6
+    return out, rows
+
+
+def ratios(workdir):
+    """Ratios of Kp, DAC gain and IRO frequency between temperatures, for the loop model.
+
+    Returns {target MHz: {(run, calibrated): {"kp": r, "dac_gain": r, "iro": r}}}, where each
+    ratio is the value at the run temperature ("cold", "hot" or "own") over the value at the
+    calibration temperature, both at the code that holds the target there. Every pair of the
+    three temperatures is given both ways.
+    """
+    values, _ = figures(run(Path(workdir)))
+    table = {}
+    for target in TARGETS:
+        label = f"{target / 1e6:.0f}"
+        pairs = {}
+        for top, bottom in (("hot", "cold"), ("cold", "own"), ("hot", "own")):
+            forward = {quantity: values[f"{quantity}_ratio_{top}_{bottom}_{label}"]
+                       for quantity in ("kp", "dac_gain", "iro")}
+            pairs[(top, bottom)] = forward
+            pairs[(bottom, top)] = {quantity: 1 / ratio for quantity, ratio in forward.items()}
+        table[int(label)] = pairs
+    return table
 
 
 def main():
@@ -225,44 +518,41 @@ def main():
     parser.add_argument("--corner", choices=sorted(CORNERS),
                         help="run outside signoff at this corner, with models from $PDK_ROOT")
     parser.add_argument("--cells", default=str(spice.ROOT / "cells"),
-                        help="folder of the four cells for --corner (default: the repository's)")
+                        help="folder of the cells for --corner (default: the repository's)")
     parser.add_argument("--work", help="work folder (default: $SIGNOFF_DIR, or build/drift/CORNER)")
     args = parser.parse_args()
 
     if args.corner:
         workdir = Path(args.work or spice.ROOT / "build" / "drift" / args.corner).resolve()
         try:
-            header, netlist, vdd = corner_files(args.corner, args.cells, workdir)
+            header, netlist, vdd, temp = corner_files(args.corner, args.cells, workdir)
         except OSError as error:
             print(f"drift bench failed: {error}", file=sys.stderr)
             return 1
-        os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD=str(vdd))
+        os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                          SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp))
     elif os.environ.get("SIGNOFF_HEADER"):
         workdir = Path(args.work or os.environ.get("SIGNOFF_DIR", ".")).resolve()
     else:
         parser.error("give --corner when signoff does not set SIGNOFF_HEADER")
 
     try:
-        cases = run(workdir)
-        figures = summary(cases)
+        values, rows = figures(run(workdir))
     except (SpiceError, ring.RingError, DriftError) as error:
         print(f"drift bench failed: {error}", file=sys.stderr)
         return 1
 
     with open(workdir / "drift_cases.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["target_mhz", "kind", "band", "temp_c", "vdd_v", "code", "drift_pct", "reached_mhz"])
-        for case in cases:
-            reached = f"{case['freq'] / 1e6:.3f}" if case["freq"] else "out of reach"
-            row = [f"{case['target'] / 1e6:.0f}", case["kind"], case["band"], case["temp"],
-                   f"{case['vdd']:.4g}", f"{case['code']:.1f}", f"{case['drift']:.2f}", reached]
+        header = ["target_mhz", "band", "kind", "temp_c", "start_code", "held_code", "drift_codes", "margin_codes"]
+        writer.writerow(header)
+        for row in rows:
             writer.writerow(row)
             print(" ".join(str(value) for value in row), file=sys.stderr)
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for name, value in figures.items():
-        print(f"{name} = {value:.2f}")
-    print(f"drift_cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}" if "ratio" in name or name.startswith("kp") else f"{name} = {value:.2f}")
+    print(f"cpu_s = {ring.cpu_seconds():.0f}")
     return 0
 
 

@@ -184,18 +184,16 @@ def phase_errors(ref_edges, fb_edges):
 
 
 def phase_error_ps(ref_edges, fb_edges, count=20):
-    """Magnitude of the mean reference-to-feedback offset over the last COUNT reference edges (ps)."""
-    ref_edges = _edges("reference edges", ref_edges)
-    count = int(count)
-    if count < 2:
-        raise MeasureError("count must be at least 2")
-    if ref_edges.size < count:
-        raise MeasureError(f"{ref_edges.size} reference edges, {count} needed")
-    return abs(float(np.mean(phase_errors(ref_edges[-count:], fb_edges)))) * 1e12
+    """Magnitude of the signed mean reference-to-feedback offset over the last COUNT reference edges (ps)."""
+    return abs(float(np.mean(window_errors_ps(ref_edges, fb_edges, count))))
 
 
 def settled_cycle(errors, threshold, hold):
-    """First index from which |error| stays below THRESHOLD for HOLD cycles, or None."""
+    """First index from which |error| stays below THRESHOLD to the end, or None.
+
+    At least HOLD cycles must follow from that index on. A run that enters the band and leaves it
+    again has not settled there.
+    """
     errors = _series("phase errors", errors, minimum=1)
     threshold = _number("threshold", threshold, positive=True)
     hold = int(hold)
@@ -204,13 +202,104 @@ def settled_cycle(errors, threshold, hold):
     if errors.size < hold:
         raise MeasureError(f"{errors.size} cycles, fewer than the {hold} to hold")
 
-    below = np.abs(errors) < threshold
-    run = 0
-    for index, inside in enumerate(below):
-        run = run + 1 if inside else 0
-        if run == hold:
-            return index - hold + 1
-    return None
+    outside = np.nonzero(np.abs(errors) >= threshold)[0]
+    first = int(outside[-1]) + 1 if outside.size else 0
+    if errors.size - first < hold:
+        return None
+    return first
+
+
+def drift_ps_per_cycle(errors_ps):
+    """Least-squares slope of a per-cycle phase error (ps per reference cycle), signed."""
+    errors = _series("phase errors", errors_ps, minimum=3)
+    index = np.arange(errors.size, dtype=float)
+    index -= index.mean()
+    return float(np.dot(index, errors - errors.mean()) / np.dot(index, index))
+
+
+def window_errors_ps(ref_edges, fb_edges, count=20):
+    """Signed reference-to-feedback offsets (ps) of the last COUNT reference edges."""
+    ref_edges = _edges("reference edges", ref_edges)
+    count = int(count)
+    if count < 2:
+        raise MeasureError("count must be at least 2")
+    if ref_edges.size < count:
+        raise MeasureError(f"{ref_edges.size} reference edges, {count} needed")
+    return phase_errors(ref_edges[-count:], fb_edges) * 1e12
+
+
+def cycle_counts(ref_edges, out_edges):
+    """Rising output edges in each reference period, one count for each pair of reference edges.
+
+    Each counting window is one reference period long and starts half an output period away from
+    where the output edges usually fall, so a locked output whose edges sit right on the reference
+    edges still counts the same every cycle.
+    """
+    ref_edges = _edges("reference edges", ref_edges)
+    out_edges = _edges("output edges", out_edges)
+    period = float(np.median(np.diff(out_edges)))
+    if out_edges[0] > ref_edges[0] or out_edges[-1] < ref_edges[-1] + period:
+        raise MeasureError(
+            f"output edges from {out_edges[0]:g} to {out_edges[-1]:g} s do not cover the reference "
+            f"edges from {ref_edges[0]:g} to {ref_edges[-1]:g} s"
+        )
+
+    # usual place of the output edges in their period, after the preceding reference edge
+    inside = out_edges[(out_edges >= ref_edges[0]) & (out_edges < ref_edges[-1])]
+    if inside.size == 0:
+        raise MeasureError("no output edge between the first and last reference edges")
+    preceding = ref_edges[np.searchsorted(ref_edges, inside, side="right") - 1]
+    angle = 2 * np.pi * (inside - preceding) / period
+    usual = np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi)
+    shift = ((usual + 0.5) % 1.0) * period
+
+    starts = ref_edges + shift
+    positions = np.searchsorted(out_edges, starts, side="left")
+    return np.diff(positions)
+
+
+def step_response_ps(errors_ps, step_index, before=5):
+    """Phase error from STEP_INDEX on, less its mean over the BEFORE cycles ahead of the step (ps)."""
+    errors = _series("phase errors", errors_ps)
+    step_index, before = int(step_index), int(before)
+    if before < 1:
+        raise MeasureError("before must be at least 1")
+    if step_index < before or step_index >= errors.size:
+        raise MeasureError(f"a step at cycle {step_index} needs {before} cycles ahead of it and one after, in {errors.size}")
+    return errors[step_index:] - np.mean(errors[step_index - before:step_index])
+
+
+def fitted_kp(response_ps, count=10):
+    """Proportional gain per reference cycle fitted to the first COUNT cycles of a step response.
+
+    It is the least-squares Kp of x[k+1] - x[k] = -Kp x[k], so a loop that corrects a share of the
+    error each cycle gives a positive Kp and one that corrects the wrong way a negative one.
+    """
+    response = _series("step response", response_ps, minimum=3)
+    count = int(count)
+    if count < 3:
+        raise MeasureError("count must be at least 3")
+    if response.size < count:
+        raise MeasureError(f"{response.size} cycles of step response, {count} needed")
+    x = response[:count]
+    energy = float(np.dot(x[:-1], x[:-1]))
+    if energy == 0:
+        raise MeasureError("the step response is zero")
+    return -float(np.dot(x[:-1], np.diff(x))) / energy
+
+
+def step_error_pct(measured_ps, model_ps, step_ps, count=10):
+    """Rms difference of two step responses over their first COUNT cycles, as a share of the step (%)."""
+    measured = _series("measured step response", measured_ps)
+    model = _series("model step response", model_ps)
+    step = _number("step", step_ps)
+    count = int(count)
+    if step == 0:
+        raise MeasureError("the step is zero")
+    if count < 1 or measured.size < count or model.size < count:
+        raise MeasureError(f"{count} cycles needed, the responses have {measured.size} and {model.size}")
+    difference = measured[:count] - model[:count]
+    return 100.0 * float(np.sqrt(np.mean(difference**2))) / abs(step)
 
 
 def power_mw(t, i_supply, vdd, t_start, t_end):
@@ -238,26 +327,36 @@ def power_mw(t, i_supply, vdd, t_start, t_end):
     return power * 1e3
 
 
-def reference_sidebands(t, v, t_start, t_end, f_ref, f_out):
-    """Sidebands at f_out - f_ref and f_out + f_ref against the carrier, as (lower, upper) in dBc.
+def sidebands(t, v, t_start, t_end, f_out, offsets, f_base):
+    """Lines at f_out - f and f_out + f against the carrier, as (lower, upper) in dBc for each f in OFFSETS.
 
-    V is resampled uniformly over a whole number of reference periods inside [t_start, t_end], so
-    the carrier and both sidebands fall on exact FFT bins and no window function is needed.
+    V is resampled uniformly over a whole number of periods of F_BASE inside [t_start, t_end], and
+    every offset must be a multiple of F_BASE, so the carrier and the lines fall on exact FFT bins
+    and no window function is needed.
     """
     t, v = _waveform(t, v)
     t_start, t_end = _window(t_start, t_end)
-    f_ref = _number("f_ref", f_ref, positive=True)
     f_out = _number("f_out", f_out, positive=True)
-    if f_out <= f_ref:
-        raise MeasureError("f_out must lie above f_ref")
+    f_base = _number("f_base", f_base, positive=True)
+    offsets = [_number("offset", offset, positive=True) for offset in offsets]
+    if not offsets:
+        raise MeasureError("no offset to read")
+    if max(offsets) >= f_out:
+        raise MeasureError("every offset must lie below f_out")
     if t_start < t[0] or t_end > t[-1]:
         raise MeasureError(f"window [{t_start:g}, {t_end:g}] s lies outside the data [{t[0]:g}, {t[-1]:g}] s")
-    start, span, periods = _whole_periods(t_start, t_end, f_ref, t[0], t[-1])
+    start, span, periods = _whole_periods(t_start, t_end, f_base, t[0], t[-1])
 
     carrier = f_out * span
     if abs(carrier - round(carrier)) > 1e-6:
         raise MeasureError(f"f_out is not a multiple of {1 / span:g} Hz, so the carrier falls between bins")
     carrier = int(round(carrier))
+    bins = []
+    for offset in offsets:
+        shift = offset * span
+        if abs(shift - round(shift)) > 1e-6:
+            raise MeasureError(f"{offset:g} Hz is not a multiple of {f_base:g} Hz, so it falls between bins")
+        bins.append(int(round(shift)))
 
     # the samples must resolve the output
     used = (t >= start) & (t <= start + span)
@@ -267,8 +366,7 @@ def reference_sidebands(t, v, t_start, t_end, f_ref, f_out):
 
     # 64 samples per output period or more puts the aliases of the output harmonics' sidebands far
     # from the bins that are read
-    per_period = 64 * int(np.ceil(f_out / f_ref))
-    count = periods * per_period
+    count = 64 * carrier
     grid = start + np.arange(count) * (span / count)
     samples = np.interp(grid, t, v)
     samples -= np.mean(samples)
@@ -279,14 +377,33 @@ def reference_sidebands(t, v, t_start, t_end, f_ref, f_out):
     if spectrum[carrier] < 0.3 * np.sqrt(2.0) * rms:
         raise MeasureError(f"carrier at {f_out / 1e9:g} GHz holds too little of the signal: wrong frequency")
 
-    lower = 20 * np.log10(spectrum[carrier - periods] / spectrum[carrier])
-    upper = 20 * np.log10(spectrum[carrier + periods] / spectrum[carrier])
-    return float(lower), float(upper)
+    return [(float(20 * np.log10(spectrum[carrier - shift] / spectrum[carrier])),
+             float(20 * np.log10(spectrum[carrier + shift] / spectrum[carrier]))) for shift in bins]
+
+
+def reference_sidebands(t, v, t_start, t_end, f_ref, f_out):
+    """Sidebands at f_out - f_ref and f_out + f_ref against the carrier, as (lower, upper) in dBc."""
+    f_ref = _number("f_ref", f_ref, positive=True)
+    return sidebands(t, v, t_start, t_end, f_out, [f_ref], f_ref)[0]
 
 
 def spur_dbc(t, v, t_start, t_end, f_ref, f_out):
     """Reference spur (dBc): the larger of the two sidebands at f_out +- f_ref."""
     return max(reference_sidebands(t, v, t_start, t_end, f_ref, f_out))
+
+
+def chop_lines_dbc(t, v, t_start, t_end, f_ref, f_out, hold=16):
+    """The chop's lines (dBc): the larger sideband at f_ref / (2 HOLD) and at f_ref / 2, as a pair.
+
+    The window must hold at least one whole chop sequence of 2 HOLD reference periods.
+    """
+    f_ref = _number("f_ref", f_ref, positive=True)
+    hold = int(hold)
+    if hold < 1:
+        raise MeasureError("hold must be at least 1")
+    sequence = f_ref / (2 * hold)
+    chop, half = sidebands(t, v, t_start, t_end, f_out, [sequence, f_ref / 2], sequence)
+    return max(chop), max(half)
 
 
 def spur_from_edges_dbc(out_edges, t_start, t_end, f_ref):

@@ -66,9 +66,9 @@ def plot_lock(csv_path, png_path, title, window=20):
     code_axis.set_xlabel("reference cycle")
 
     # measurement window
-    if cycle.size > window:
+    if cycle.size >= window:
         for axis in (phase_axis, code_axis):
-            axis.axvspan(cycle[-window - 1], cycle[-1], color="tab:green", alpha=0.12, linewidth=0)
+            axis.axvspan(cycle[-window] - 0.5, cycle[-1] + 0.5, color="tab:green", alpha=0.12, linewidth=0)
         phase_axis.text(cycle[-1], phase_axis.get_ylim()[1], f"last {window} cycles",
                         ha="right", va="top", fontsize=8)
 

@@ -4,6 +4,7 @@
 import csv
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -17,16 +18,23 @@ TOP_CODE = 1023
 MID_CODE = 512
 
 EDGE = 100e-12  # logic edges, driven through 1 kOhm
-START_SETTLE = 5e-9
+START_SETTLE = 8e-9
 CODE_SETTLE = 12e-9  # vctrl settles with a time constant of about 2 ns
-BAND_SETTLE = 2  # periods
+BAND_SETTLE = 3  # periods
 MEASURED = 2  # periods
-WINDOW = 1.2  # segment length over the estimated need
-STEPS = 25  # time steps a period, within 0.3 % of runs at 100
-SETTLED = 0.01  # largest difference between the periods of the two halves of a measure
-SPAN = 1.12  # rough f(1023) / f(0), for the segment lengths only
+WINDOW = 1.15  # segment length over the estimated need
+STEPS = 16  # time steps a period; the ring then reads about 0.5 % slow, well inside the range rows' margins
+RELTOL = 2e-3  # moves the period by under 0.1 % and saves a third of the run time
+SETTLED = 0.015  # largest difference between the periods of the two halves of a measure
+SPAN = 1.2  # low guess of f(1023) / f(0), for the segment lengths only
+# Edges are timed on the ring's own node n2, whose slow edges span several time steps. The restored
+# out switches within about one step, and its interpolated edges jitter by 0.5 % a period.
+PROBE = "v(xring.n2)"
+LEVEL = 0.5  # V, inside n2's swing from 0 to the ring's supply at every corner
 GROUP = 8  # bands a run, so that each run's time step suits its bands
 PULSE = 20e-6  # pump current of the Kp run
+MARGIN = 64  # codes an accepted calibration keeps from either DAC end after drift
+D_MAX = 171  # largest drift in codes that the logic allows by default (MARGIN), so it accepts codes 235 to 788
 
 
 class RingError(RuntimeError):
@@ -113,6 +121,15 @@ def code_for(points, target_hz):
             return round(code_a + (code_b - code_a) * (target_hz - freq_a) / (freq_b - freq_a))
 
 
+def accepted_codes(d_max=D_MAX, margin=MARGIN):
+    """The lowest and highest code that the calibration accepts."""
+    low = margin + d_max
+    high = TOP_CODE - low
+    if low >= high:
+        raise RingError(f"an accept margin of {low} codes leaves no code")
+    return low, high
+
+
 def estimate(f_bottom, f_top):
     """Frequency estimate for every band from two measured bands (0 and 31, same code).
 
@@ -120,6 +137,21 @@ def estimate(f_bottom, f_top):
     """
     slope = (1.0 / f_bottom - 1.0 / f_top) / (BANDS - 1)
     return [1.0 / (1.0 / f_top + slope * (BANDS - 1 - band)) for band in range(BANDS)]
+
+
+def estimate_segments(f_0, f_15, f_16, f_31):
+    """Frequency estimate for every band from the ends of both segments of the bank (same code).
+
+    Within a segment the capacitance grows by one of that segment's units a band step down, so
+    the period is taken as linear in the band there.
+    """
+    half = BANDS // 2
+
+    def period(band, low, high, f_low, f_high):
+        return 1.0 / f_high + (1.0 / f_low - 1.0 / f_high) * (high - band) / (high - low)
+
+    return [1.0 / (period(band, 0, half - 1, f_0, f_15) if band < half else
+                   period(band, half, BANDS - 1, f_16, f_31)) for band in range(BANDS)]
 
 
 # testbench
@@ -133,25 +165,29 @@ def _code_lines(code):
     return [1 if msb > line else 0 for line in range(31)] + _bits(lsb, 5)
 
 
-def _line_names():
-    return [f"u{line}" for line in range(31)] + [f"d{bit}" for bit in range(5)] + [f"b{bit}" for bit in range(5)]
+def _code_names():
+    return [f"u{line}" for line in range(31)] + [f"d{bit}" for bit in range(5)]
+
+
+def _steps(levels, vdd):
+    """(time, volts) corners of a logic line that takes LEVELS[i] = (time, 0 or 1) from each time on."""
+    points = [(0.0, levels[0][1])]
+    for time, level in levels[1:]:
+        if level != points[-1][1]:
+            points += [(time, points[-1][1]), (time + EDGE, level)]
+    if len(points) == 1:
+        points.append((1.0, points[0][1]))
+    return [(time, vdd * level) for time, level in points]
 
 
 def _pwl(levels, vdd):
     """PWL text for a logic line that takes LEVELS[i] = (time, 0 or 1) from each time on."""
-    start = levels[0][1]
-    if all(level == start for _, level in levels):
-        return f"{vdd * start:g}"
-    points = [(0.0, start)]
-    for time, level in levels[1:]:
-        if level != points[-1][1]:
-            points += [(time, points[-1][1]), (time + EDGE, level)]
-    return "pwl(" + " ".join(f"{time:.6g} {vdd * level:g}" for time, level in points) + ")"
+    return "pwl(" + " ".join(f"{time:.6g} {volts:g}" for time, volts in _steps(levels, vdd)) + ")"
 
 
 def fixture(vdd):
     """The blocks around the ring, with the loads of their next stages."""
-    codes = " ".join(f"u{line}" for line in range(31)) + " " + " ".join(f"d{bit}" for bit in range(5))
+    codes = " ".join(_code_names())
     return f"""
 vsup vdd 0 {vdd}
 vring vddr 0 {vdd}
@@ -163,8 +199,8 @@ xring md vctrl b0 b1 b2 b3 b4 en ringout vddr 0 ring
 xoutbuf ringout clk_out vdd 0 outbuf
 
 * next stages: pump and IRO bias diodes, pump output, prescaler input, clock load
-xcpd ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=2
-xirod ib_iro ib_iro 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=2
+xcpd ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=8
+xirod ib_iro ib_iro 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 cpump vctrl 0 20f
 xpsp psin ringout vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpsn psin ringout 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -178,129 +214,197 @@ cw_ib_dac ib_dac 0 3f
 """
 
 
-def deck(segments, vdd, title, fastest, extra=""):
-    """Deck that runs SEGMENTS back to back in one transient, with time steps for FASTEST (Hz).
+def session(runs, vdd, title, extra="", netlist=None):
+    """Deck that runs each of RUNS as its own transient in one ngspice process.
 
-    Each segment is a dict with band, code, start and stop (s), and measure (s), the time from
-    which MEASURED periods of ringout are timed. EXTRA is added to the netlist.
+    A run is a dict with code, step (s) and segments, each a dict with band, start and stop (s),
+    and measure (s), the time from which MEASURED periods of the ring are timed. The DAC lines
+    hold one code a run. The band lines and the logic pins that a run names in pins follow its
+    segments (a segment gives each pin's level, 0 when absent, unless the run's waves give the
+    pin's (time, level) steps). A run's own measures, in measures, follow its transient, and its
+    saves add vectors. A run with temp sets the circuit's temperature (C) for itself and the runs
+    after it. NETLIST replaces the fixture and EXTRA is added to it.
     """
-    lines = [f"* {title}", spice.signoff_header(), fixture(vdd), extra]
+    lines = [f"* {title}", spice.signoff_header(), netlist or fixture(vdd), extra]
 
-    # logic lines
-    levels = {name: [] for name in _line_names()}
-    for segment in segments:
-        values = _code_lines(segment["code"]) + _bits(segment["band"], 5)
-        for name, value in zip(_line_names(), values):
-            levels[name].append((segment["start"], value))
-    for name, steps in levels.items():
-        lines.append(f"v{name} {name}_drive 0 {_pwl(steps, vdd)}")
+    for name, level in zip(_code_names(), _code_lines(runs[0]["code"])):
+        lines.append(f"v{name} {name}_drive 0 {vdd * level:g}")
         lines.append(f"r{name} {name}_drive {name} 1k")
+
+    # One driver a logic line, whose waveform each run replaces. Idle drivers of other runs would
+    # put their corners into every run as breakpoints and cost a third of the run time.
+    extra = list(dict.fromkeys(pin for run in runs for pin in run.get("pins", ())))
+    waves = []
+    for run in runs:
+        levels = {f"b{bit}": [(segment["start"], (segment["band"] >> bit) & 1) for segment in run["segments"]]
+                  for bit in range(5)}
+        for pin in extra:
+            levels[pin] = run.get("waves", {}).get(pin) or [(segment["start"], segment.get(pin, 0))
+                                                            for segment in run["segments"]]
+        waves.append({pin: _steps(level, vdd) for pin, level in levels.items()})
+    for pin, points in waves[0].items():
+        text = " ".join(f"{time:.6g} {volts:g}" for time, volts in points)
+        lines.append(f"v{pin} {pin}_drive 0 pwl({text})")
+        lines.append(f"r{pin} {pin}_drive {pin} 1k")
 
     # The ring starts from its operating point with a short low pulse on en. The tail then already
     # carries its current, so vctrl sees no start-up step and the run needs no long settling.
     lines.append(f"ven en_drive 0 pwl(0 {vdd:g} 0.1n {vdd:g} 0.2n 0 0.5n 0 0.6n {vdd:g})")
     lines.append("ren en_drive en 1k")
 
-    # measures
-    # The count starts at the second edge after td, because ngspice can misplace an edge that
-    # falls within a time step of td.
-    half = vdd / 2
-    for index, segment in enumerate(segments):
-        td = segment["measure"]
-        for name, edge in (("ta", 2), ("tm", 2 + MEASURED // 2), ("tb", 2 + MEASURED)):
-            lines.append(f".meas tran {name}{index} when v(ringout)={half:g} rise={edge} td={td:.6g}")
-        lines.append(f".meas tran vc{index} avg v(vctrl) from={td:.6g} to={segment['stop']:.6g}")
-
-    stop = segments[-1]["stop"]
-    step = 1.0 / (STEPS * fastest)
-    # No device bypass: it halves the run time but lands the operating point on a false solution at
-    # the fast corner.
-    lines += [
-        ".options num_threads=1 method=trap",
-        ".save v(ringout) v(vctrl)",
-        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-        ".end",
-    ]
+    # No device bypass: it lands the operating point on a false solution at the fast corner.
+    lines += [".options num_threads=1 method=trap", ".control", f"option reltol={RELTOL:g} noopiter",
+              f"save {PROBE} v(vctrl) i(vring) " + " ".join(sorted({item for run in runs for item in run.get("saves", ())}))]
+    for index, run in enumerate(runs):
+        if index:
+            lines.append("destroy all")
+            for pin, points in waves[index].items():
+                text = " ".join(f"{time:.6g} {volts:g}" for time, volts in points)
+                lines.append(f"alter @v{pin}[pwl] = [ {text} ]")
+            for name, level in zip(_code_names(), _code_lines(run["code"])):
+                lines.append(f"alter v{name} dc={vdd * level:g}")
+        if run.get("temp") is not None:
+            lines.append(f"option temp={run['temp']:g}")
+        stop = run["segments"][-1]["stop"]
+        lines.append(f"tran {run['step']:.4g} {stop:.6g} 0 {run['step']:.4g}")
+        # The count starts at the second edge after td, because ngspice can misplace an edge that
+        # falls within a time step of td.
+        for number, segment in enumerate(run["segments"]):
+            td, key = segment["measure"], f"r{index}s{number}"
+            for name, edge in (("ta", 2), ("tm", 2 + MEASURED // 2), ("tb", 2 + MEASURED)):
+                lines.append(f"meas tran {key}{name} when {PROBE}={LEVEL:g} rise={edge} td={td:.6g}")
+            lines.append(f"meas tran {key}vc avg v(vctrl) from={td:.6g} to={segment['stop']:.6g}")
+            lines.append(f"meas tran {key}ir avg i(vring) from={td:.6g} to={segment['stop']:.6g}")
+        lines += run.get("measures", [])
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def plan(points, estimates):
-    """Segments for POINTS, a list of (band, code), with frequency estimates in Hz.
+def plan(points, estimates, fastest=None):
+    """A run for POINTS, a list of (band, code) at one code, with frequency estimates in Hz.
 
-    The ring starts at 0.6 ns. A code step waits for vctrl, a band step for BAND_SETTLE periods.
+    The ring starts at 0.6 ns. A band step waits BAND_SETTLE periods. FASTEST sets the time step
+    and defaults to a tenth above the highest estimate.
     """
-    segments, time, code = [], 0.0, None
-    for (band, code_now), f_est in zip(points, estimates):
-        if code is None:
-            settle = 0.6e-9 + START_SETTLE
-        elif code_now != code:
-            settle = CODE_SETTLE
-        else:
-            settle = BAND_SETTLE / f_est
+    codes = {code for _, code in points}
+    if len(codes) != 1:
+        raise RingError(f"a run holds one DAC code, not {sorted(codes)}")
+    segments, time = [], 0.0
+    for (band, _), f_est in zip(points, estimates):
+        settle = 0.6e-9 + START_SETTLE if not segments else BAND_SETTLE / f_est
         length = settle + WINDOW * (MEASURED + 2) / f_est
-        segments.append(dict(band=band, code=code_now, start=time, stop=time + length,
-                             measure=time + settle, f_est=f_est))
+        segments.append(dict(band=band, start=time, stop=time + length, measure=time + settle, f_est=f_est))
         time += length
-        code = code_now
-    return segments
+    fastest = fastest or 1.1 * max(estimates)
+    return dict(code=codes.pop(), step=1.0 / (STEPS * fastest), segments=segments)
+
+
+def run_session(runs, workdir, name, extra="", netlist=None):
+    """Frequency (Hz), mean vctrl (V) and mean ring supply current (A) of every segment of every
+    run, and every figure that the session printed."""
+    vdd = spice.supply()
+    log = spice.run(session(runs, vdd, f"ring {name}", extra, netlist), workdir, name)
+    found = spice.measures(log)
+    results = []
+    for index, run in enumerate(runs):
+        measured = []
+        for number, segment in enumerate(run["segments"]):
+            point = f"{name}: band {segment['band']} code {run['code']}"
+            key = f"r{index}s{number}"
+            names = [key + suffix for suffix in ("ta", "tm", "tb", "vc", "ir")]
+            if any(item not in found for item in names):
+                raise RingError(f"{point}: measures are missing")
+            first, middle, last, vctrl, current = (found[item] for item in names)
+            if not segment["measure"] < first < middle < last <= segment["stop"]:
+                raise RingError(f"{point}: edges at {first:g} to {last:g} s lie outside "
+                                f"{segment['measure']:g} to {segment['stop']:g} s")
+            halves = (middle - first) / (last - middle) * (MEASURED - MEASURED // 2) / (MEASURED // 2)
+            if abs(halves - 1) > SETTLED:
+                raise RingError(f"{point}: the two halves of the measure differ by {100 * (halves - 1):.2f} %")
+            measured.append((MEASURED / (last - first), vctrl, -current))
+        results.append(measured)
+    return results, found, log
+
+
+def simulate_runs(runs, workdir, name, extra=""):
+    """Frequency (Hz), mean vctrl (V) and mean ring supply current (A) of every segment of every run."""
+    return run_session(runs, workdir, name, extra)[0]
 
 
 def simulate(points, estimates, workdir, name, fastest=None):
     """Frequency (Hz) and mean vctrl (V) at each (band, code) in POINTS, from one ngspice run.
 
     ESTIMATES are guesses of the frequencies, which set the segment lengths. FASTEST sets the
-    time step and defaults to a tenth above the highest guess.
+    time step and defaults to a tenth above the highest guess. Points at several codes run as
+    one transient each.
     """
-    vdd = spice.supply()
-    segments = plan(points, estimates)
-    fastest = fastest or 1.1 * max(estimates)
-    log = spice.run(deck(segments, vdd, f"ring {name}", fastest), workdir, name)
-    found = spice.measures(log)
-    results = []
-    for index, segment in enumerate(segments):
-        point = f"{name}: band {segment['band']} code {segment['code']}"
-        names = (f"ta{index}", f"tm{index}", f"tb{index}", f"vc{index}")
-        if any(key not in found for key in names):
-            raise RingError(f"{point}: measures are missing")
-        first, middle, last, vctrl = (found[key] for key in names)
-        if not segment["measure"] < first < middle < last <= segment["stop"]:
-            raise RingError(f"{point}: edges at {first:g} to {last:g} s lie outside "
-                            f"{segment['measure']:g} to {segment['stop']:g} s")
-        halves = (middle - first) / (last - middle) * (MEASURED - MEASURED // 2) / (MEASURED // 2)
-        if abs(halves - 1) > SETTLED:
-            raise RingError(f"{point}: the two halves of the measure differ by {100 * (halves - 1):.2f} %")
-        results.append((MEASURED / (last - first), vctrl))
+    runs, order = [], []
+    for code in dict.fromkeys(code for _, code in points):
+        chosen = [(index, point) for index, point in enumerate(points) if point[1] == code]
+        runs.append(plan([point for _, point in chosen], [estimates[index] for index, _ in chosen], fastest))
+        order += [index for index, _ in chosen]
+    measured = [row[:2] for run in simulate_runs(runs, workdir, name) for row in run]
+    results = [None] * len(points)
+    for index, row in zip(order, measured):
+        results[index] = row
     return results
 
 
-def probe(code, workdir, name):
-    """Frequencies of bands 0 and 31 at CODE, from wide windows and steps short enough for 2 and 1 GHz."""
-    (f_top, _), = simulate([(BANDS - 1, code)], [1e9], workdir, f"{name}_top", 2e9)
-    (f_bottom, _), = simulate([(0, code)], [0.35e9], workdir, f"{name}_bottom", 1e9)
-    return f_bottom, f_top
+def probe(code, workdir, name, low_code=None):
+    """Frequencies of bands 0, 15, 16 and 31, the ends of the bank's two segments, at CODE, from
+    wide windows and steps short enough for 2 and 1.2 GHz. LOW_CODE, when given, serves the
+    lower segment."""
+    low_code = code if low_code is None else low_code
+    half = BANDS // 2
+    runs = [plan([(BANDS - 1, code), (half, code)], [0.8e9, 0.5e9], 2e9),
+            plan([(half - 1, low_code), (0, low_code)], [0.4e9, 0.25e9], 1.2e9)]
+    (top, upper), (lower, bottom) = simulate_runs(runs, workdir, name)
+    return bottom[0], lower[0], upper[0], top[0]
+
+
+def _groups(code, guesses):
+    """Runs of GROUP bands at CODE, each stepping down through its bands.
+
+    Most steps then switch capacitors in. A capacitor switched out takes several periods to settle
+    while its bottom plate is pulled up.
+    """
+    runs = []
+    for first in range(0, BANDS, GROUP):
+        bands = list(range(min(first + GROUP, BANDS) - 1, first - 1, -1))
+        runs.append(plan([(band, code) for band in bands], [guesses[band] for band in bands]))
+    return runs
+
+
+def _by_band(runs, measured):
+    rows = {}
+    for run, results in zip(runs, measured):
+        for segment, result in zip(run["segments"], results):
+            rows[segment["band"]] = result
+    return [rows[band] for band in range(BANDS)]
 
 
 def bands_at(code, guesses, workdir, name):
-    """(Hz, vctrl) of every band at CODE, in runs of GROUP bands.
-
-    Each run steps down through its bands, so that most steps switch capacitors in. A capacitor
-    switched out takes several periods to settle while its bottom plate is pulled up.
-    """
-    results = []
-    for first in range(0, BANDS, GROUP):
-        bands = list(range(min(first + GROUP, BANDS) - 1, first - 1, -1))
-        measured = simulate([(band, code) for band in bands], [guesses[band] for band in bands],
-                            workdir, f"{name}_bands{first}")
-        results += measured[::-1]
-    return results
+    """(Hz, vctrl, ring current) of every band at CODE, band 0 first."""
+    runs = _groups(code, guesses)
+    return _by_band(runs, simulate_runs(runs, workdir, name))
 
 
 def sweep(workdir):
-    """Rows of (f at code 0, f at code 1023, vctrl at code 0, vctrl at code 1023), band 0 first."""
-    f_bottom, f_top = probe(0, workdir, "ring_probe")
-    low = bands_at(0, estimate(f_bottom, f_top), workdir, "ring_code0")
-    high = bands_at(TOP_CODE, [SPAN * freq for freq, _ in low], workdir, f"ring_code{TOP_CODE}")
-    return [(a[0], b[0], a[1], b[1]) for a, b in zip(low, high)]
+    """The accepted reach and the sweep.
+
+    Returns (f of band 0 at the lowest accepted code, f of band 31 at the highest, rows), the rows
+    being (f at code 0, f at code 1023, vctrl at code 0, vctrl at code 1023, ring current at code 0,
+    ring current at code 1023), band 0 first.
+    """
+    low, high = accepted_codes()
+    f_0, f_15, f_16, f_31 = probe(high, workdir, "ring_probe", low)
+    guesses = estimate_segments(f_0 / 1.15, f_15 / 1.15, f_16 / 1.3, f_31 / 1.3)
+    runs = _groups(0, guesses) + _groups(TOP_CODE, [SPAN * guess for guess in guesses])
+    measured = simulate_runs(runs, workdir, "ring_sweep")
+    half = len(runs) // 2
+    at_low, at_high = _by_band(runs[:half], measured[:half]), _by_band(runs[half:], measured[half:])
+    rows = [(a[0], b[0], a[1], b[1], a[2], b[2]) for a, b in zip(at_low, at_high)]
+    return f_0, f_31, rows
 
 
 def preset(target_hz, workdir):
@@ -310,21 +414,20 @@ def preset(target_hz, workdir):
     codes of that band and then verified by one more run, and by a second one after a correction.
     """
     workdir = Path(workdir)
-    f_bottom, f_top = probe(MID_CODE, workdir, "preset_probe")
-    guesses = estimate(f_bottom, f_top)
-    mids = bands_at(MID_CODE, guesses, workdir, "preset")
-    band = nearest_band([freq for freq, _ in mids], target_hz)
+    mids = bands_at(MID_CODE, estimate_segments(*probe(MID_CODE, workdir, "preset_probe")), workdir, "preset")
+    band = nearest_band([row[0] for row in mids], target_hz)
 
     codes = (0, 256, 512, 768, TOP_CODE)
     f_mid = mids[band][0]
-    guesses = [f_mid * (0.85 + 0.3 * code / TOP_CODE) for code in codes]
-    measured = simulate([(band, code) for code in codes], guesses, workdir, "preset_codes")
-    code = code_for(list(zip(codes, [freq for freq, _ in measured])), target_hz)
+    guesses = [f_mid * (0.8 + 0.35 * code / TOP_CODE) for code in codes]
+    runs = [plan([(band, code)], [guess]) for code, guess in zip(codes, guesses)]
+    measured = [results[0][0] for results in simulate_runs(runs, workdir, "preset_codes")]
+    code = code_for(list(zip(codes, measured)), target_hz)
 
     (freq, _), = simulate([(band, code)], [0.9 * target_hz], workdir, "preset_check")
 
     # one secant step when the check lands more than two codes' worth off
-    slope = (measured[-1][0] - measured[0][0]) / TOP_CODE
+    slope = (measured[-1] - measured[0]) / TOP_CODE
     step = round((target_hz - freq) / slope)
     if abs(step) > 2:
         better = min(max(code + step, 0), TOP_CODE)
@@ -337,35 +440,41 @@ def preset(target_hz, workdir):
 def kp(band, code, workdir, current=PULSE, width=1e-9, guess=1.2e9):
     """Proportional gain at one band and code: (Hz, Kp, vctrl in V).
 
-    A pulse of CURRENT is drawn out of vctrl for WIDTH, and Kp is the advance of the later ringout
+    A pulse of CURRENT is drawn out of vctrl for WIDTH, and Kp is the advance of the later ring
     edges, against a run without the pulse, divided by WIDTH. Both runs take 100 time steps a period,
     because the shift is a tenth of a period.
     """
-    vdd = spice.supply()
     start = 0.6e-9 + START_SETTLE + 10 / guess
     after = start + width + CODE_SETTLE
     edges = range(1, 7)
-    times = []
+    run = plan([(band, code)], [guess], 4 * guess)
+    segment = run["segments"][0]
+    segment.update(stop=after + 10 / guess, measure=start - 6 / guess)
+    found = {}
     for amplitude in (0.0, current):
         pulse = (f"ipump vctrl 0 pwl(0 0 {start:.6g} 0 {start + 20e-12:.6g} {amplitude:g} "
                  f"{start + width:.6g} {amplitude:g} {start + width + 20e-12:.6g} 0)")
-        segments = [dict(band=band, code=code, start=0.0, stop=after + 10 / guess,
-                         measure=start - 6 / guess, f_est=guess)]
-        text = deck(segments, vdd, f"ring kp band {band} code {code}", 4 * guess, pulse)
-        text = text.replace(".tran", "\n".join(
-            f".meas tran te{edge} when v(ringout)={vdd / 2:g} rise={edge} td={after:.6g}" for edge in edges) + "\n.tran")
+        vdd = spice.supply()
+        text = session([run], vdd, f"ring kp band {band} code {code}", pulse)
+        text = text.replace(".endc", "\n".join(
+            f"meas tran te{edge} when {PROBE}={LEVEL:g} rise={edge} td={after:.6g}" for edge in edges) + "\n.endc")
         name = f"kp_{band}_{code}_{'pulse' if amplitude else 'still'}"
-        found = spice.measures(spice.run(text, workdir, name))
-        keys = ["ta0", "tb0", "vc0"] + [f"te{edge}" for edge in edges]
-        if any(key not in found for key in keys):
+        values = spice.measures(spice.run(text, workdir, name))
+        keys = ["r0s0ta", "r0s0tb", "r0s0vc"] + [f"te{edge}" for edge in edges]
+        if any(key not in values for key in keys):
             raise RingError(f"{name}: measures are missing")
-        times.append(found)
-    still, pulsed = times
-    freq = MEASURED / (still["tb0"] - still["ta0"])
+        found[amplitude] = values
+    still, pulsed = found[0.0], found[current]
+    freq = MEASURED / (still["r0s0tb"] - still["r0s0ta"])
     shifts = [still[f"te{edge}"] - pulsed[f"te{edge}"] for edge in edges]
     if max(shifts) - min(shifts) > 0.05 * abs(sum(shifts) / len(shifts)) + 1e-13:
         raise RingError(f"edge shifts {shifts} have not settled")
-    return freq, sum(shifts) / len(shifts) / width, still["vc0"]
+    return freq, sum(shifts) / len(shifts) / width, still["r0s0vc"]
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -388,7 +497,7 @@ def main():
         return 1
 
     try:
-        rows = sweep(workdir)
+        f_low_accept, f_high_accept, rows = sweep(workdir)
         pairs = [(row[0], row[1]) for row in rows]
         overlap, pair = band_overlap(pairs)
         (step, step_band), (least, least_band) = band_steps(pairs)
@@ -398,7 +507,8 @@ def main():
 
     with open(workdir / "ring_sweep.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "f_code0_hz", "f_code1023_hz", "vctrl_code0_v", "vctrl_code1023_v"])
+        writer.writerow(["band", "f_code0_hz", "f_code1023_hz", "vctrl_code0_v", "vctrl_code1023_v",
+                         "iring_code0_a", "iring_code1023_a"])
         for band, row in enumerate(rows):
             writer.writerow([band, *(f"{value:.6g}" for value in row)])
     spans = [100.0 * (row[1] / row[0] - 1.0) for row in rows]
@@ -412,6 +522,13 @@ def main():
     print(f"f_low_mhz = {rows[0][0] / 1e6:.2f}")
     print(f"f_high_mhz = {rows[-1][1] / 1e6:.2f}")
     print(f"overlap_min_pct = {overlap:.2f}")
+    print(f"step_max_pct = {step:.2f}")
+    print(f"span_min_pct = {min(spans):.2f}")
+    print(f"f_low_accept_mhz = {f_low_accept / 1e6:.2f}")
+    print(f"f_high_accept_mhz = {f_high_accept / 1e6:.2f}")
+    print(f"ring_ma_min = {min(row[4] for row in rows) * 1e3:.3f}")
+    print(f"ring_ma_max = {max(row[5] for row in rows) * 1e3:.3f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 

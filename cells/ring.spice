@@ -4,8 +4,8 @@
 
 * control network
 xmd md md vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 $ 1:10 with the tail, Vov about 0.25 V
-xr md vctrl vss sky130_fd_pr__res_xhigh_po_5p73 l=1.3 $ about 500 Ohm, sets Kp near 0.006 per uA of pump current
-xtail vr vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=30 $ 1.2 to 1.6 mA, saturated down to vdd - vr = 0.45 V
+xr md vctrl vss sky130_fd_pr__res_high_po_5p73 l=7.45 $ about 490 Ohm, sets Kp near 0.006 per uA of pump current
+xtail vr vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=30 $ 0.9 to 1.4 mA, saturated down to vdd - vr = 0.45 V
 
 * stage 1, a NAND with en
 xp1 n1 n3 vr vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=4 $ lvt at its shortest, L = 0.5 loses a quarter of the top band
@@ -19,21 +19,16 @@ xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.3 ad=4.06 as=4.06 pd=28.5
 xp3 n3 n2 vr vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=4
 xn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=2
 
-* fixed load, 54 fF a stage
-xf1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05
-xf2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05
-xf3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05
-
-* band bank, 18 fF times 2^i a stage, switched in while b[i] = 0
-* Each switch is 0.08 um wide per fF of its capacitor, so every bit keeps the same on-resistance time
+* band bank, 16.4 fF times 2^i a stage, switched in while b[i] = 0
+* Each switch is 0.09 um wide per fF of its capacitor, so every bit keeps the same on-resistance time
 * constant and the same share of off-state residue, and the weights stay binary. While a capacitor is
 * out, its xh device holds the bottom plate at vdd - Vt or above. Left floating, the plate drifts with
 * the switch's leakage and moves the frequency by 0.5 % over the first 300 ns after a band change.
-xc10 n1 k10 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-xc11 n1 k11 sky130_fd_pr__cap_mim_m3_1 w=4.09 l=4.09
-xc12 n1 k12 sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc13 n1 k13 sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-xc14 n1 k14 sky130_fd_pr__cap_mim_m3_1 w=11.85 l=11.85
+xc10 n1 k10 sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
+xc11 n1 k11 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xc12 n1 k12 sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58
+xc13 n1 k13 sky130_fd_pr__cap_mim_m3_1 w=7.96 l=7.96
+xc14 n1 k14 sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
 xs10 k10 nb0 vss vss sky130_fd_pr__nfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
 xs11 k11 nb1 vss vss sky130_fd_pr__nfet_01v8 w=2.88 l=0.15 ad=0.8352 as=0.8352 pd=6.34 ps=6.34
 xs12 k12 nb2 vss vss sky130_fd_pr__nfet_01v8 w=5.76 l=0.15 ad=1.67 as=1.67 pd=12.1 ps=12.1
@@ -45,11 +40,11 @@ xh12 vdd b2 k12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xh13 vdd b3 k13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 xh14 vdd b4 k14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3
 
-xc20 n2 k20 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-xc21 n2 k21 sky130_fd_pr__cap_mim_m3_1 w=4.09 l=4.09
-xc22 n2 k22 sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc23 n2 k23 sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-xc24 n2 k24 sky130_fd_pr__cap_mim_m3_1 w=11.85 l=11.85
+xc20 n2 k20 sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
+xc21 n2 k21 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xc22 n2 k22 sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58
+xc23 n2 k23 sky130_fd_pr__cap_mim_m3_1 w=7.96 l=7.96
+xc24 n2 k24 sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
 xs20 k20 nb0 vss vss sky130_fd_pr__nfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
 xs21 k21 nb1 vss vss sky130_fd_pr__nfet_01v8 w=2.88 l=0.15 ad=0.8352 as=0.8352 pd=6.34 ps=6.34
 xs22 k22 nb2 vss vss sky130_fd_pr__nfet_01v8 w=5.76 l=0.15 ad=1.67 as=1.67 pd=12.1 ps=12.1
@@ -61,11 +56,11 @@ xh22 vdd b2 k22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xh23 vdd b3 k23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 xh24 vdd b4 k24 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3
 
-xc30 n3 k30 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-xc31 n3 k31 sky130_fd_pr__cap_mim_m3_1 w=4.09 l=4.09
-xc32 n3 k32 sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xc33 n3 k33 sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-xc34 n3 k34 sky130_fd_pr__cap_mim_m3_1 w=11.85 l=11.85
+xc30 n3 k30 sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
+xc31 n3 k31 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xc32 n3 k32 sky130_fd_pr__cap_mim_m3_1 w=5.58 l=5.58
+xc33 n3 k33 sky130_fd_pr__cap_mim_m3_1 w=7.96 l=7.96
+xc34 n3 k34 sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
 xs30 k30 nb0 vss vss sky130_fd_pr__nfet_01v8 w=1.44 l=0.15 ad=0.4176 as=0.4176 pd=3.46 ps=3.46
 xs31 k31 nb1 vss vss sky130_fd_pr__nfet_01v8 w=2.88 l=0.15 ad=0.8352 as=0.8352 pd=6.34 ps=6.34
 xs32 k32 nb2 vss vss sky130_fd_pr__nfet_01v8 w=5.76 l=0.15 ad=1.67 as=1.67 pd=12.1 ps=12.1

@@ -73,10 +73,11 @@ Proportional path
        about 150 ps after the later one. ``en`` = 0 holds both in reset. ``upb`` and ``dnb`` are
        the complements, aligned with ``up`` and ``dn``.
    * - cpump
-     - ``up upb dn dnb force i0..i3 ib out vdd vss``
-     - Cascoded current-steering pump. Icp = 10 uA times the code on ``i0..i3`` (0 is off).
-       ``up`` sinks Icp from ``out``, ``dn`` sources Icp into it, and ``force`` = 1 holds the up
-       current on. ``ib`` takes 20 uA from bias.
+     - ``up upb dn dnb force i0..i4 ib out vdd vss``
+     - Cascoded current-steering pump. Icp = 2.5 uA times the code on ``i0..i4`` (0 is off, 16
+       gives the nominal 40 uA). ``up`` sinks Icp from ``out``, ``dn`` sources Icp into it, and
+       ``force`` = 1 holds the up current on. ``ib`` takes the temperature-compensated 20 uA
+       from bias, the same current that sets the ring, so Kp keeps its ratio over temperature.
 
 A feedback edge that lags the reference gives ``up``, which lowers ``vctrl`` and speeds the ring.
 
@@ -99,9 +100,11 @@ Divider
        through identical retiming flip-flops clocked by the same edge. ``rst`` = 1 holds the
        counter with ``fb`` and ``mid`` low and ``mc`` = 0.
    * - freq_counter
-     - ``in gate clear c0..c11 vdd vss``
-     - Twelve-bit ripple counter of rising edges on ``in`` while ``gate`` = 1; ``clear`` = 1
-       resets it.
+     - ``in iro sel gate clear c0..c11 vdd vss``
+     - Twelve-bit ripple counter of rising edges on ``in`` (the prescaler output), or on ``iro``
+       (the IRO's ``p0``) with ``sel`` = 1, while ``gate`` = 1. The gate stops the first stage.
+       ``clear`` = 1 resets it. The IRO count serves the calibration's TDC-gain count, which the
+       wrap counters are too short for.
 
 IRO-TDC
 -------
@@ -141,9 +144,11 @@ In the thesis's mode (``order`` = 1) the code of one reference period is
 Logic interface
 ---------------
 
-The logic runs on the rising reference edge and reads the sampler and wrap counter outputs that
-the same edge has just replaced, so it sees each period's code one cycle late. ``pfd_en`` changes
-on the falling reference edge, half a period away from both PFD inputs.
+The logic runs on the rising reference edge, but it captures the sampler and wrap counter
+outputs on the falling edge, half a period after the sample, so that no clock-tree delay can race
+them. ``pfd_en`` changes on the falling reference edge, half a period away from both PFD inputs.
+In the transistor loop every logic input passes an adc_bridge with thresholds at 0.3 and 0.7 of
+the supply and 5 fF of load, so a net left mid-rail reaches the logic as unknown.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +168,7 @@ on the falling reference edge, half a period away from both PFD inputs.
    * - ``b0..b4``
      - out
      - band
-   * - ``i0..i3``
+   * - ``i0..i4``
      - out
      - pump current
    * - ``n0..n4``
@@ -175,6 +180,9 @@ on the falling reference edge, half a period away from both PFD inputs.
    * - ``order``, ``fwd``, ``iro_run``
      - out
      - IRO direction order, forced forward, run
+   * - ``fc_sel``
+     - out
+     - frequency counter input: prescaler (0) or IRO (1)
    * - ``ring_en``, ``cnt_rst``, ``fc_gate``, ``fc_clear``, ``pd``
      - out
      - ring enable, counter reset, frequency counter gate and clear, bias and DAC power-down

@@ -4,10 +4,14 @@ comiro datasheet
 comiro is a hybrid clock-multiplying PLL on SKY130 at 1.8 V. It multiplies a 50 MHz reference by
 an even N from 12 to 24. The proportional path is a PFD and charge pump into a resistor on the
 ring's control node, and the integral path is an IRO-TDC whose code the logic accumulates into the
-ring's current DAC. This sheet gives what has been measured so far, each figure with the run that
-made it. Every figure below comes from ngspice on the kit's transistors, simulated from the
-hand-written netlists with estimated wire loads and no extracted layout ("schematic"). Nothing
-here comes from the loop model, which is not built yet.
+ring's current DAC. The logic searches the band, calibrates the loop gains, detects lock and keeps
+every code through standby.
+
+Each figure below names the run that made it and its source. "Schematic" means ngspice on the
+kit's transistors from the hand-written netlists with estimated wire loads. "Model" means the C++
+loop model with the Verilated logic, fitted at that corner by transistor benches of the same
+netlists. Nothing here comes from an extracted layout yet. Runs named ``signoff sim ... BENCH``
+are single benches of ``signoff/comiro.toml`` at one corner, which ``signoff run`` in CI repeats.
 
 Conditions
 ----------
@@ -36,8 +40,8 @@ Conditions
      - -40 °C
      - low
 
-Pins of the core
-----------------
+Pins
+----
 
 .. list-table::
    :header-rows: 1
@@ -48,49 +52,185 @@ Pins of the core
    * - ``ref_in``
      - in
      - 50 MHz reference
+   * - ``rst_n``
+     - in
+     - asynchronous reset, released synchronously
    * - ``clk_out``
      - out
-     - output clock, loaded with 0.5 pF
+     - 0.6 to 1.2 GHz, loaded with 0.5 pF
+   * - ``lock``
+     - out
+     - lock detector, from sums of TDC codes over whole chop sequences
+   * - ``standby``
+     - in
+     - stops ring, divider and IRO and keeps every code
+   * - ``reg_addr[3:0]``, ``reg_wdata[15:0]``, ``reg_we``, ``reg_rdata[15:0]``
+     - in, out
+     - register block on the reference clock (the logic description has the map)
    * - ``vdd``, ``vss``
      - supply
      - 1.8 V ±5 %
 
-The core's digital pins to the logic are listed in the block contract. The user pins of the
-finished IP (lock, standby, register block) come with the sequencer and are not built yet.
-
-Oscillator range
-----------------
-
-Run: ``signoff sim signoff/comiro.toml ring``, all three corners, schematic.
+Summary
+-------
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Lowest frequency (band 0, code 0)
-     - Highest frequency (band 31, code 1023)
-     - Least band overlap
+   * - Row (specification limit)
+     - Typical
+     - Slow
+     - Fast
+     - Source
+   * - Lowest frequency (at most 600 MHz)
+     - 400.7 MHz
+     - 312.6 MHz
+     - 535.2 MHz
+     - ring bench, schematic
+   * - Highest frequency (at least 1200 MHz)
+     - 1616 MHz
+     - 1289 MHz
+     - 2043 MHz
+     - ring bench, schematic
+   * - Least band overlap (at least 20 %)
+     - 81.0 %
+     - 78.7 %
+     - 83.3 %
+     - ring bench, schematic
+   * - Cold lock, worst N (at most 10 us)
+     - 8.17 us (N 20)
+     - 8.27 us (N 16)
+     - 8.31 us (N 22)
+     - model bench, model
+   * - Relock from standby, worst N (at most 1.5 us, stretch 0.8)
+     - 0.77 us
+     - 0.77 us
+     - 0.79 us
+     - model bench, model
+   * - Bandwidth over N with ±1 count (1.5 to 3 MHz)
+     - 1.935 to 2.181 MHz
+     - 1.936 to 2.238 MHz
+     - 1.918 to 2.144 MHz
+     - model bench, model
+   * - Peaking (at most 2 dB)
+     - 0.90 dB
+     - 0.94 dB
+     - 0.99 dB
+     - model bench, model
+   * - Static phase error, 20 mismatch samples (at most 80 ps)
+     - see the IRO-TDC section
+     -
+     -
+     - tdc bench, schematic
+   * - Lock, phase error, power, model agreement, spur
+     - see the lock section
+     -
+     -
+     - loop and step benches, schematic
+   * - Jitter (at most 15 ps at slow)
+     - not yet estimated
+     -
+     -
+     - the noise bench is not built
+
+Oscillator
+----------
+
+Run: ``signoff sim signoff/comiro.toml ring --corner C`` (slow also with its ``at`` conditions),
+schematic. The bench sweeps every band at codes 0 and 1023 and prints the least overlap of
+adjacent bands as a share of the narrower one. The typical and fast figures were taken with 25
+time points a period and slow with 16, which the bench now uses everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Lowest
+     - Highest
+     - Least overlap
+     - Largest band step
+     - Ring current
+     - CPU
    * - typical
-     - 459 MHz
-     - 1473 MHz
-     - 67.7 %
+     - 400.7 MHz
+     - 1616 MHz
+     - 81.0 %
+     - 6.21 %
+     - 0.97 to 1.59 mA
+     - 303 s
+   * - typical, -40 °C, 1.71 V
+     - 361.8 MHz
+     - 1604 MHz
+     - 80.9 %
+     - 6.99 %
+     -
+     - 383 s
+   * - typical, 125 °C, 1.71 V
+     - 415.8 MHz
+     - 1485 MHz
+     - 81.6 %
+     - 5.44 %
+     -
+     - 189 s
    * - slow
-     - 400 MHz
-     - 1273 MHz
-     - 61.7 %
+     - 312.6 MHz
+     - 1289 MHz
+     - 78.7 %
+     - 6.73 %
+     - 0.84 to 1.40 mA
+     - 168 s
+   * - slow, -40 °C (crossing)
+     - 263.1 MHz
+     - 1340 MHz
+     - 78.7 %
+     - 8.56 % (over 7 %)
+     - 0.69 to 1.18 mA
+     - 216 s
    * - fast
-     - 566 MHz
-     - 1755 MHz
-     - 70.5 %
+     - 535.2 MHz
+     - 2043 MHz
+     - 83.3 %
+     - 5.61 %
+     - up to 1.91 mA
+     - 345 s
+   * - fast, 125 °C, 1.71 V (crossing)
+     - 560.2 MHz
+     - 1731 MHz
+     - 84.1 %
+     - 4.50 %
+     -
+     - 184 s
+   * - ss with low passives (crossing)
+     - 492.0 MHz
+     - 1574 MHz
+     - 84.1 %
+     - 4.66 %
+     -
+     - 141 s
+   * - ff with high passives, -40 °C (crossing)
+     - 348.3 MHz
+     - 1683 MHz
+     - 75.9 %
+     - 8.25 % (over 7 %)
+     -
+     - 419 s
 
-The ring bench takes about 3 minutes of CPU a corner.
+The range and overlap hold at every corner and crossing. The largest band step exceeds the
+plan's 7 % in the two cold crossings with slow transistors or high passives, where the top bands'
+capacitance is a larger share of the stage load. The tuning curves are in
+``doc/tuning_curves.png``.
 
-Lock at 1.2 GHz
----------------
+The DAC's binary section is fed from the next unary unit, so it is monotonic by construction.
+Run: ``make idac-mismatch`` (20 samples, seeds 1 to 20, typical, schematic, 4 CPU-minutes). The
+major-transition steps lie between 1.07 and 1.90 LSB, and no step is negative in any sample.
 
-Run: ``signoff sim signoff/comiro.toml loop``, every block on transistors and the logic in
-Icarus through d_cosim, N = 24, from preset band and code with a 1 ns phase error, 40 compared
-reference cycles. Figures are over the last 20 cycles. Schematic.
+Temperature drift
+-----------------
+
+Run: ``signoff sim signoff/comiro.toml drift --corner C``, schematic. Band and code are calibrated
+for 600 MHz and 1.2 GHz at the corner's temperature, and the bench then finds the code that holds
+the frequency at -40 and 125 °C from the worst code the logic accepts. The ring and the pump run
+from the temperature-compensated bias output.
 
 .. list-table::
    :header-rows: 1
@@ -99,49 +239,111 @@ reference cycles. Figures are over the last 20 cycles. Schematic.
      - Typical
      - Slow
      - Fast
-     - Limit
-   * - Preset band, code (ring bench at the corner)
-     - 28, 603
-     - 31, 568
-     - 24, 456
-     -
-   * - Frequency error, last 20 cycles
-     - 60 ppm
-     - 18 ppm
-     - 154 ppm (missed)
-     - 100 ppm
-   * - Mean phase error, last 20 cycles
-     - 41 ps
-     - 192 ps (missed)
-     - 75 ps
-     - 80 ps
-   * - Supply power, 0.5 pF load
-     - 8.3 mW
-     - 7.5 mW
-     - 9.3 mW
-     - 40 mW at typical
-   * - Reference spur
-     - -32.6 dBc
-     - -24.2 dBc (missed)
-     - -40.0 dBc
-     - -32 dBc at slow, extracted IRO
-   * - CPU time of the run
-     - 51 min
-     - 46 min
-     - 55 min
-     -
+   * - Least distance to a DAC end after drift (project row, at least 64 codes)
+     - 97.9 codes
+     - -71.2 codes (missed)
+     - -10.5 codes (missed)
+   * - Largest drift
+     - -137 codes (4.9 %)
+     - +341 codes (-11.7 %)
+     - -245 codes (8.7 %)
+   * - Kp, 125 °C over -40 °C
+     - 0.72
+     - 0.70
+     - 0.76
+   * - DAC gain, 125 °C over -40 °C
+     - 0.80
+     - 0.81
+     - 0.82
+   * - IRO frequency, 125 °C over -40 °C
+     - 1.09
+     - 1.14
+     - 1.05
+   * - CPU
+     - 316 s
+     - 213 s
+     - 280 s
 
-The run holds the order at 1 (chop off), because the chopped runs met a code error at every
-order swap (see the design note on it). The power leaves out the logic, which runs in Icarus.
-At slow the unchopped TDC reads zero about 95 ps early, and the integral path was still pulling
-in the preset's 1270 ppm when the run ended. At fast the integral path was still moving over the
-last 20 cycles. The spur is taken from the same unsettled runs.
+At slow and fast the low bands drift beyond the margin. The DAC floor had to come down to reach
+both ends of the range, so the low bands run on little current, and the top bands drift the other
+way, so no mix of the two bias currents mends both. Kp falls by about 28 % from cold to hot
+because the ring tail's gm/I falls with temperature.
+
+Run: ``signoff sim signoff/comiro.toml drifted --corner typical``, model with the drift ratios
+measured at typical (603 CPU-s). Calibrated at one temperature end and run at the other, the
+bandwidth spans 1.429 to 3.09 MHz with 1.40 dB of peaking, outside the 1.5 to 3 MHz of the
+specification's bandwidth rows (project rows ``drift_bandwidth_min`` and ``drift_bandwidth_max``).
+
+Proportional path
+-----------------
+
+Run: ``python3 benches/cpump_bench.py --corner C``, schematic, one ngspice at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - ss, -40 °C
+     - ff, 125 °C, 1.71 V
+   * - Icp at code 16
+     - 39.47 uA
+     - 39.48 uA
+     - 39.52 uA
+     - 38.69 uA
+     - 39.67 uA
+   * - Icp step at code 16
+     - 2.47 uA
+     - 2.47 uA
+     - 2.47 uA
+     - 2.42 uA
+     - 2.48 uA
+   * - Up/down mismatch, codes 12 to 24
+     - 1.13 %
+     - 1.53 %
+     - 1.07 %
+     - 1.36 %
+     - 1.03 %
+   * - Charge at zero phase error
+     - 0.12 fC
+     - -0.11 fC
+     - 0.54 fC
+     - 0.38 fC
+     - 1.13 fC
+   * - Gain over 100 to 1000 ps of phase error
+     - 0.871
+     - 0.893
+     - 0.849
+     - 0.870
+     - 0.849
+   * - Code 0 to 16 settling, 2 %
+     - 3.5 ns
+     - 4.4 ns
+     - 3.0 ns
+     - 5.6 ns
+     - 4.1 ns
+   * - PFD reset overlap
+     - 164 ps
+     - 205 ps
+     - 132 ps
+     - 223 ps
+     - 162 ps
+
+The PFD has no dead zone at any corner (the charge is monotonic in the phase error everywhere),
+and ``en`` = 0 holds both outputs low. The reset overlap is above the plan's 150 ps at typical
+and slow; shortening it raised the small-offset gain, so it was left. Mismatch run:
+``make cpump-mismatch`` (20 samples, seeds 1 to 20, typical, schematic, 290 CPU-s). Every sample
+is within 3 %; at code 16 the mean is -0.61 % and the standard deviation 1.23 %, worst sample
+2.08 %.
 
 IRO-TDC
 -------
 
-Run: ``python3 benches/tdc.py`` (frequency job at all corners, thesis-mode sweep at typical), the
-four TDC blocks on transistors with a 20 uA bias source. Schematic.
+Run: ``python3 benches/tdc.py`` at each corner with signoff's headers, and the 20 mismatch samples
+(seeds 1 to 20) at typical, schematic. The TDC runs chopped with a hold of 2: two offsets, a
+masked swap, and both orders, from a clean 1.2 GHz clock through two kit inverters.
 
 .. list-table::
    :header-rows: 1
@@ -150,71 +352,204 @@ four TDC blocks on transistors with a 20 uA bias source. Schematic.
      - Typical
      - Slow
      - Fast
-   * - IRO frequency, forward and backward
-     - 1.010 GHz, equal within 0.01 %
-     - 0.819 GHz
-     - 1.215 GHz
-   * - IRO supply current, both directions
-     - 520 uA
-     - 399 uA
-     - 670 uA
-   * - LSB from the thesis-mode sweep (-1 to +1 ns)
-     - 27.6 ps
-     - not run
-     - not run
-   * - Zero of the thesis-mode sweep
-     - -27.6 ps
-     - not run
-     - not run
-   * - Wrap errors in the sweep (11 periods)
+   * - IRO frequency, both directions
+     - 1008 MHz
+     - 815 MHz
+     - 1221 MHz
+   * - Zero from the IRO's unquantised phase
+     - 0.07 ps
+     - 6.1 ps
+     - 9.9 ps
+   * - Zero from the integer codes
+     - 4.0 ps
+     -
+     -
+   * - LSB, from the sweep
+     - 28.2 ps
+     -
+     -
+   * - Dead zone, from the sweep
+     - 5.1 ps
+     -
+     -
+   * - Two-point zero against the sweep's zero
+     - 4.3 ps
+     -
+     -
+   * - Sampler aperture skew
+     - 5.5 ps
+     - 13.5 ps
+     - 11.2 ps
+   * - Sampler outputs left mid-rail after a tap at the sampling instant
      - 0
-     - not run
-     - not run
+     - 0
+     - 0
+   * - Code error of the first period after a swap (masked)
+     - 28 LSB
+     -
+     -
+   * - CPU
+     - 1101 s
+     - 274 s
+     - 1403 s
 
-The dead zone has not been measured by a sweep around the zero, and the static phase error under
-mismatch waits for the tdc bench with 20 samples. Each 12-period TDC run takes about 4 to 5
-minutes of CPU.
+Over the 20 mismatch samples the IRO's own zero lies within 24.7 ps (seed 11), with a mean of
+2.6 ps and a standard deviation of 12 ps, and the direction mismatch reaches 4.6 %. The zero from
+the integer codes, which is what the logic integrates and what ``tdc.phase_error_ps`` reports, is
+off by 50 to 1274 ps in 6 of the 20 samples, because the wrap counter miscounts a turn in some
+periods (the design note on the wrap counter's turns). Each sample costs 188 to 302 CPU-s.
 
-Not yet given
--------------
+The controller's reference-to-enable and mid-to-enable delays now match within 6 ps at typical
+(435 and 429 to 431 ps rising), 9 ps at slow and 7 ps at fast, against 585 and 453 to 639 ps in
+the first cell.
 
-The jitter budget (ring, pump and TDC noise through the model's transfer functions), bandwidth,
-peaking, cold lock and relock times come from the loop model and the noise bench, which are not
-built yet. The area waits for the IRO's layout. These rows stand in ``signoff/pending``.
+Loop model
+----------
 
-Transistors
------------
+The model bench fits the blocks at the corner, then runs the Verilated logic at every even N from
+12 to 24: cold lock from reset, relock from standby, and bandwidth and peaking with one count
+added to and taken from each of the five calibration counts. Runs: ``signoff sim
+signoff/comiro.toml model --corner C``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - Devices
-   * - bias
-     - 15
-   * - idac
-     - 116
-   * - ring
-     - 58
-   * - outbuf
-     - 8
-   * - pfd
-     - 48
-   * - cpump
-     - 45
-   * - prescaler
-     - 32
-   * - counter
-     - 226
-   * - freq_counter
-     - 222
-   * - iro_ctrl
-     - 68
-   * - iro
-     - 111
-   * - sampler
-     - 138
-   * - wrap_counter
-     - 338
-   * - total
-     - 1425
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Cold lock, worst N
+     - 8.17 us (N 20)
+     - 8.27 us (N 16)
+     - 8.31 us (N 22)
+   * - Relock, worst N
+     - 0.77 us (N 12)
+     - 0.77 us (N 16)
+     - 0.79 us (N 12)
+   * - Bandwidth
+     - 1.935 to 2.181 MHz
+     - 1.936 to 2.238 MHz
+     - 1.918 to 2.144 MHz
+   * - Peaking
+     - 0.90 dB
+     - 0.94 dB
+     - 0.99 dB
+   * - Phase drift over the judged window, cold lock
+     - -0.015 ps/cycle
+     - -0.013 ps/cycle
+     - -0.012 ps/cycle
+   * - CPU of the bench (fits and every model run)
+     - 408 s
+     - 333 s
+     - 472 s
+
+A 10 us cold lock takes 0.010 s of CPU in the model, against about 60 CPU-s for each reference
+cycle (20 ns) of the transistor loop, some 3,000 CPU-s a microsecond.
+
+Logic
+-----
+
+Run: ``signoff sim signoff/comiro.toml logic``. The self-checking Verilator bench around the
+model ran 15 cases with no failure, and the Icarus reset test left no output and none of 245
+variables unknown (33 CPU-s). The cases are listed in the logic description. The logic
+synthesises to 9875 sky130_fd_sc_hd cells, 76,600 um\ :sup:`2`, with 746 flip-flops, each reset
+or set, and no latch (``make synth-logic``, Yosys); it has not been through the OpenROAD flow.
+
+Lock at 1.2 GHz
+---------------
+
+Run: ``signoff sim signoff/comiro.toml loop --corner typical``, every block on transistors and the
+logic in Icarus through d_cosim, N = 24, chopped with the loop's hold of 16, schematic. The bench
+fits the blocks and runs the model's settling run from the preset codes with a 1 ns phase error,
+hands the code over from a transistor run of the whole core near 1.2 GHz, then runs the
+transistor loop from the model's settled state: 20 compared cycles in lock, a 100 ps reference
+step, and 10 more cycles compared with the model's response to the same step. This run used the
+bias and pump one revision before the committed cells; slow and fast have not completed in this
+form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Limit
+   * - Preset band and code (ring run), frequency there
+     - 28, 472, +95 ppm
+     -
+   * - Whole core at the preset code (hand-over)
+     - -3365 ppm, code moved to 484.2
+     -
+   * - Phase drift over the 20 judged cycles
+     - 1.0 ps a cycle
+     - 0.4 (project row lock_drift)
+   * - Frequency error, 20 cycles (not judged: the window moves)
+     - 76 ppm
+     - 100 ppm
+   * - Mean phase error, 20 cycles (not judged: the window moves)
+     - 47 ps
+     - 80 ps
+   * - Output cycles per reference cycle
+     - 24 in every cycle
+     - 24
+   * - DAC code over the window
+     - 481 to 483
+     -
+   * - Supply power, 0.5 pF load, logic excluded
+     - 8.8 mW
+     - 40 mW
+   * - Spur (schematic IRO) and the chop's fref/2 line
+     - -37.3 dBc, -53.3 dBc
+     - -32 dBc at slow, extracted IRO
+   * - Step response against the model, rms over 10 cycles (not judged)
+     - 9.8 %
+     - 20 %
+   * - Proportional gain fitted to the step, transistors and model
+     - 0.300, 0.352 (15 % apart)
+     - 20 % (project row model_kp)
+   * - CPU of the bench
+     - 4588 s (504 fits and model, 602 hand-over, about 3480 the 30-cycle transient)
+     -
+
+The phase error held about -50 ps for 13 cycles and then moved to -33 ps as the DAC stepped from
+483 to 481: the transistor loop settles about 65 ps from where the model does, and the whole core
+runs 1,350 to 3,400 ppm slower than the ring alone at the same code. Neither cause is traced yet.
+``doc/lock_typical.png`` shows the 20 cycles. The transistor acquisition from a 1 ns phase error
+until settled (``make acquisition``) has not been run.
+
+CPU time of the benches
+-----------------------
+
+Figures per corner from the runs above, on a machine loaded with other runs (about 8 processes
+on 8 cores), which roughly doubles the transient's time against an idle one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU a run
+     - Runs in CI
+   * - ring (with its two temperature conditions)
+     - 2.5 to 6.5 min
+     - 9
+   * - drift
+     - 3.5 to 7 min
+     - 3
+   * - tdc
+     - 3 to 5 min a sample, 5 to 23 min a plain corner
+     - 20 samples and 3 corners
+   * - model
+     - 5.5 to 8 min
+     - 3, and 3 for the pump fault
+   * - drifted
+     - 10 min
+     - 3
+   * - loop
+     - 76 min at typical
+     - 3
+   * - logic
+     - 0.6 min
+     - 1, and 1 for the logic fault
+
+A whole sign-off run therefore needs about 500 CPU-minutes, well over the 200 the project allows,
+and the loop bench's 76 minutes a corner are over its 30. The CI log prints the CPU time of every
+bench run.

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn. Concrete cases were worked through it by
 hand and with small discrete-time models, using only the requirements and the plan. A second
-reading of both added the cases R1 to R6. Each finding below states the failing case, how severe
-it is, what we changed, and the test or run that covers it. "Not yet run" names the part that
-will run it.
+reading of both added the cases R1 to R6, and the first transistor loop was reviewed in turn
+(L1 to L18). Each finding below states the failing case, how severe it is, what we changed, and
+the test or run that covers it. "Not yet run" names the part that will run it. Figures are in the
+datasheet with their runs.
 
 Findings on the plan
 --------------------
@@ -27,77 +28,74 @@ Findings on the plan
      - Chopping: the logic swaps the IRO's direction order and negates the codes of swapped
        periods, so the driver mismatch cancels over each pair of orders. The thesis controller
        (order held at 1) stays as a mode.
-     - The tdc bench's chop job and the first chopped lock runs found a code error of about
-       29 LSB in the first period after every order swap (see the design note on the swap error), so the
-       lock run in sign-off runs with chop off until it is mended. Not yet run: the tdc bench
-       with 20 mismatch samples, chopped and unchopped. The decode and negation are covered by
-       the logic's unit tests (tests/rtl).
+     - tdc bench, chopped, with 20 mismatch samples at typical (static_phase_error), and the
+       loop bench, chopped at every corner. The first period after each swap is masked (L1).
+       The run with chop off is not yet recorded.
    * - F2
      - blocker
      - Bands 9 % apart with a DAC reaching 11 % overlap by only 18 %, and a binary MIM bank
        spaces bands unevenly, leaving gaps near 1.24 and 1.40 GHz.
      - 32 bands with no step above 7 % at any corner and a DAC span of at least 12 % in every
        band.
-     - The ring bench in sign-off (range_low, range_high, band_overlap at every corner). The
-       crossings outside CI are not yet run.
+     - ring bench at every corner, and the project's rows at -40 and 125 °C with 1.71 V
+       (range_low_temp, range_high_temp, band_overlap_temp, band_step, band_step_temp);
+       ``make crossings``.
    * - F3
      - blocker
      - A band search at mid-code only brackets the target, so about 40 % of targets land in a
        band that cannot reach them and the loop never locks.
      - Count the neighbouring band and keep the nearest; step a band when the computed code lies
        within 64 codes of an end; cal_fail only when no band reaches.
-     - Not yet run: the logic bench with targets 3, 5 and 8 % above a mid-code and in a gap.
-       The band search is not built yet.
+     - logic bench cases with the target 3, 5 and 8 % above a mid-code and in a gap, and the
+       band-edge case at N = 12.
    * - F4
      - blocker
      - With no way to switch the PFD off, the pump pulls the ring during counts (the DAC gain
        reads 4.4 times low), and on wake UP stays on for a period and the loop slips.
      - The PFD's ``en`` holds it in reset, and the logic releases it on the falling reference
        edge ahead of the first aligned pair. The pump's forced-up mode serves only the Kp count.
-     - The PFD bench (``en`` = 0 holds both outputs low) and the lock run, which releases the
-       PFD this way. Not yet run: the logic bench's calibration and wake cases and the model's
-       relock row.
+     - pump and PFD bench (``en`` = 0 holds both outputs low); logic bench calibration and
+       wake cases; model bench relock row.
    * - F5
      - blocker
      - For odd N/2 the counter uses the divide-by-3 modulus during counts, so search and
        calibration aim 10 to 17 % high at N = 14, 18 and 22.
      - ``rst`` holds the counter with ``mc`` at divide-by-2 while the frequency counter runs.
-     - The divider bench (reset holds ``mc`` low). Not yet run: the logic bench and the model's
-       cold lock at N = 14 and 22.
+     - divider bench (reset holds ``mc`` low); logic bench and model bench cold lock at every
+       even N, N = 14 and 22 among them.
    * - F6
      - blocker
      - Kp was computed, not measured (±25 %, plus 17 % from the diode's 1/gm), and Ki came from
        a 10-count difference, so bandwidth fell to 1.44 MHz or peaking rose to 2.3 dB.
      - Kp measured by a count with the pump forced up, the DAC gain from codes 0 and 1023 over
        64 periods, Kp centred at 0.21 with the zero at a seventh of the crossover.
-     - Not yet run: the model's bandwidth and peaking rows over N and corners with ±1 count in
-       each calibration count. The gains of the first loop are derived on the loop gains page.
+     - model bench bandwidth and peaking rows over every even N at every corner, with one
+       count added to and taken from each calibration count.
    * - F7
      - major
      - In integer-N lock the IRO's increment is zero every period, the dead zone's own case, so
        the integral path stops anywhere inside half the zone.
      - Enable devices shared by all IRO stages to keep the skew small, and the order held for
        several periods so that sub-LSB errors accumulate (see R2).
-     - Not yet run: the tdc bench's dead-zone sweep at typical (tdc.dead_zone_ps). Its
-       zero-offset job at typical stopped on a sampler output left at 0.94 V, because the TSPC
-       flip-flops do not regenerate a tap that moves at the sampling instant.
+     - tdc bench dead-zone sweep at typical (tdc.dead_zone_ps, 5.1 ps, so no dither is
+       needed).
    * - F8
      - major
      - The spur target contradicted its own formula: at Kp 0.25, 55 to 75 ps of offset and 5 %
        pump mismatch over 300 ps the spur reaches -33 to -31.4 dBc.
      - 150 ps reset overlap, pump mismatch at most 3 %, offset at most 45 ps, Kp measured.
-     - The lock run prints spur_dbc at every corner. The row waits for the extracted IRO at the
-       slow corner, and the run with the up current 5 % high is not yet run.
+     - loop bench, which prints the schematic spur and the chop's lines; the row waits for the
+       extracted IRO at slow. The run with the up current 5 % high is not yet run.
    * - F9
      - major
      - A bisection for the TDC zero costs about 150 reference periods a sample, 720 CPU minutes
        for 20 samples.
      - Two offsets outside the dead zone, chopped, give the zero in about 40 periods; the full
        sweep runs once at typical.
-     - Not yet run: the tdc bench and its CPU time in the datasheet.
+     - tdc bench CPU time in the datasheet (188 to 302 CPU-s a sample).
 
-Second reading
---------------
+Findings on the first transistor loop
+-------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -108,53 +106,152 @@ Second reading
      - Failing case
      - Fix
      - Test or run
+   * - L1
+     - blocker
+     - Chopped runs read about 29 LSB high in the first period after every swap, so the lock run
+       went unchopped.
+     - The logic masks that period from the integrator and the lock sums and scales Ki by 16/15.
+       The design note on the swap error explains the size.
+     - tdc bench, chopped with masked swaps, at every corner (28 LSB measured at typical); loop
+       bench, chopped; logic unit tests.
+   * - L2
+     - blocker
+     - At a fixed band and code the ring moved -13 % cold and +12 % hot, beyond the DAC's span,
+       and ngspice simulated the bias resistor with no temperature coefficient.
+     - A compensated current (constant-gm plus a threshold-referenced branch on res_high_po) for
+       the DAC and the pump, res_high_po for the ring's R, a DAC span of about 30 %.
+     - drift bench, project row drift_margin (98 codes at typical, missed at slow and fast, in
+       the pending list); ring rows at -40 and 125 °C with 1.71 V.
+   * - L3
+     - major
+     - The TSPC sampler neither regenerated nor held, the wrap counters were dynamic, and the
+       bridges passed a mid-rail level as a clean 1.
+     - Sense-amplifier flip-flops with static latches, static wrap counters, adc_bridges at 0.3
+       and 0.7 of the supply with 5 fF.
+     - tdc bench metastability case (project row tdc_metastable, 0 at every corner); loop bench
+       bridges.
+   * - L4
+     - major
+     - The logic took the TDC outputs on the edge that changes them.
+     - The logic captures them on the falling reference edge.
+     - logic unit tests; the flow's timing of those inputs is not yet run.
+   * - L5
+     - major
+     - The TDC-gain count aliased in the wrap counters.
+     - freq_counter counts the IRO's p0 with ``sel``.
+     - tdc bench frequency-counter check; logic bench calibration cases; model cold lock at
+       every corner.
+   * - L6
+     - blocker
+     - The lock rows were met on a window that was still moving.
+     - The loop bench runs the model's settling run, hands over, judges 20 cycles with a drift
+       figure, and withholds lock figures while the drift exceeds 0.4 ps a cycle.
+     - loop bench (project row lock_drift). At typical the window still drifted 1.0 ps a cycle,
+       so the lock rows are in the pending list; the long acquisition is not yet run.
+   * - L7
+     - major
+     - measure.settled_cycle took the first run inside the band, and the phase tests could not
+       tell a signed mean from a mean of magnitudes.
+     - The stays-to-the-end rule; tests with alternating and drifting errors.
+     - tests of the measurement code.
+   * - L8
+     - minor
+     - The DAC's binary section had its own reference, so major transitions could step back.
+     - The binary section is fed from the next unary unit.
+     - ``make idac-mismatch``: 20 samples, steps 1.07 to 1.90 LSB, none negative.
+   * - L9
+     - minor
+     - Ki as a sum of two shifts moved in steps of up to 4/3.
+     - Ki as a 5-bit mantissa and a shift (L18).
+     - model bench bandwidth and peaking rows.
+   * - L10
+     - major
+     - The reset test checked only output pins.
+     - Every variable checked in 4-state logic after reset.
+     - reset test (project row logic_unknown_state); planted fault logic_wake_reset.
+   * - L11
+     - major
+     - Up and down currents passed unequal mirror chains.
+     - Equal chains from one reference branch.
+     - ``make cpump-mismatch``: 20 samples within 3 % (sigma 1.23 % at code 16).
+   * - L12
+     - minor
+     - The IRO drifts with temperature after its gain is calibrated.
+     - The drift bench measures the IRO's ratio and the model runs with it.
+     - drift bench (IRO ratio 1.05 to 1.14); drifted bench.
+   * - L13
+     - major
+     - The direction mismatch reaches the integrator as a square wave at fref/32.
+     - A direction-offset estimator in the logic.
+     - logic bench case with 1.5 % mismatch (0.46 ps of fref/32 line); the loop bench's
+       fref/32 line needs 32 cycles and comes from the acquisition run, not yet run.
+   * - L14
+     - major
+     - With the pump on constant-gm, Kp would not track the ring over temperature.
+     - The pump takes the ring's compensated current.
+     - drift bench Kp ratio and the drifted bench. Kp still falls to 0.72 of its cold value
+       when hot, so drift_bandwidth_min and drift_bandwidth_max are missed (pending list).
+   * - L15
+     - major
+     - Codes accepted 64 from an end could drift onto the rail.
+     - Codes accepted only 64 + D_max from an end (MARGIN register), span to match.
+     - drift bench from the worst accepted code; logic bench band cases. The drift at slow and
+       fast exceeds the present D_max of 171 codes.
+   * - L16
+     - major
+     - Lock on 32-period sums rose late after a wake.
+     - Relock judged at 100 ppm; the chop sequence restarts at the PFD release.
+     - model relock row; logic bench wake case.
+   * - L17
+     - major
+     - Runs of 16 made the tdc bench too long for CI.
+     - The chop hold is a register; the tdc bench uses a hold of 2.
+     - tdc bench CPU time in the datasheet; the hold of 16 at slow and fast is not yet run.
+   * - L18
+     - minor
+     - 10 uA pump steps and a 4-bit Ki mantissa cost bandwidth and peaking margin.
+     - 2.5 uA pump steps; a 5-bit mantissa and a shift.
+     - model bench bandwidth and peaking rows with one count injected.
+
+Second reading
+--------------
+
+Each case was checked against the plan and, where a part existed, by its shortest run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 40
+
+   * - #
+     - Case
+     - Verdict
+     - Test or run
    * - R1
-     - major
-     - Calibrated at -40 °C, the die heats to 125 °C. The band stays, the DAC spans about ±6 %
-       from mid-code, and the ring's current follows the constant-gm bias, so the accumulator
-       reaches its end stop and each further 1 % of drift costs about 0.95 ns of phase error.
-     - Open. A compensated bias (a beta-multiplier current summed with a threshold-referenced
-       one) and a wider DAC bring the drift to about 4 %, but their first lock run at typical
-       missed the phase row, so they are not in the cells yet.
-     - The drift bench holds band and code from one temperature and supply end to the other.
-       With the present bias it needs codes -637 to 1691 at typical (outside 0 to 1023), and
-       with the candidate 411 to 659. It joins sign-off with the bias that passes it.
+     - Drift after calibration runs the accumulator onto its end stop.
+     - still open
+     - drift bench: met at typical (98 codes), missed at slow and fast (pending list); the
+       logic's rail flag and recalibration are a logic bench case.
    * - R2
-     - major
-     - Chopping every period moves the IRO phase by +δ and then -δ, so the error never
-       accumulates. A δ that crosses no tap reads zero for ever, the shaping becomes 1 + z⁻¹,
-       and the static error can reach 105 ps.
-     - The order is held for CHOP_HOLD periods (16) before it is swapped, so within each run of
-       equal order the IRO accumulates the error with first-order shaping.
-     - tests/rtl (order held and swapped, codes negated). The chopped transistor runs show the
-       swap error of F1, so the lock run is unchopped for now. Not yet run: the tdc bench's
-       dead-zone sweep with the ripple budgeted.
+     - Chopping every period removes the noise shaping and leaves an LSB-wide dead zone.
+     - fixed
+     - the order is held for a register's count of periods; the tdc bench's sweep gives a
+       5.1 ps dead zone at typical.
    * - R3
-     - major
-     - With a 1 % difference between the IRO directions the single codes of a locked loop run
-       +3, -3, +2, -3, so a lock rule of 32 codes within 2 LSB never fires.
-     - Lock and loss of lock are to be judged on the sum of codes over a whole chop sequence,
-       with thresholds scaled to match.
-     - Not yet run: lock detection is not built. The rule is in the logic's description.
+     - A 1 % direction mismatch keeps the lock pin low.
+     - fixed
+     - lock from sums over whole chop sequences; logic bench case with 1.5 % mismatch.
    * - R4
-     - major
-     - After an odd number of standby periods the IRO's direction and the logic's negation can
-       disagree, which makes the integral feedback positive.
-     - The reference edge sets the IRO's direction from the logic's own order bit every period,
-       so no direction state survives standby or a missing mid edge.
-     - tests/rtl (negation follows the order bit applied to each period). Not yet run: the
-       logic bench's standby case.
+     - Logic and IRO disagree on the chop's sign after an odd stay in standby.
+     - wrong for this design
+     - the reference edge sets the direction from the logic's order bit every period; logic
+       bench standby and wake cases.
    * - R5
-     - major
-     - N written in standby, or standby during the first gain count, wakes the loop on invalid
-       codes, and nothing starts a calibration.
-     - A calibration-valid flag, cleared by reset, a restart or any write of N, and a cold start
-       on wake when it is clear.
-     - Not yet run: the sequencer and standby are not built.
+     - Wake uses invalid codes after N was written in standby or standby cut a calibration.
+     - fixed
+     - calibration-valid flag; logic bench cases for N written in standby and standby during
+       calibration.
    * - R6
-     - major
-     - A loop with Kp of 0.105 against the model's 0.21 differs by only 13 % rms over 50
-       cycles, inside the 20 % agreement limit, while its bandwidth is 1 MHz.
-     - The comparison uses the first ten cycles after the step, and the bench also fails when
-       the proportional gains fitted to the two responses differ by more than 20 %.
-     - Not yet run: the model and its comparison with the lock run are not built.
+     - Model agreement passes with Kp wrong by a factor of two.
+     - fixed
+     - the loop bench compares the first ten cycles after the step and the fitted gains
+       (project row model_kp); both wait for a settled window (pending list).

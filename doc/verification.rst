@@ -2,9 +2,11 @@ Verification
 ============
 
 Every figure of the specification is printed by a bench and judged by ``signoff run
-signoff/comiro.toml``, which runs each bench at the typical, slow and fast corners. The benches
-that exist today are below, followed by the rules for those still to come. What is not built is
-listed in ``signoff/pending``.
+signoff/comiro.toml``, which runs each bench at the typical, slow and fast corners. A figure comes
+from ngspice on the kit's transistors (schematic, with estimated wire loads), from the C++ loop
+model fitted to transistor benches at the same corner, or from an estimate, and the datasheet
+says which. Benches share no results and nothing writes a cache, so each bench measures what it
+needs at its own corner. What is not met or not built is listed in ``signoff/pending``.
 
 Benches in sign-off
 -------------------
@@ -15,45 +17,79 @@ Benches in sign-off
    * - Bench
      - Blocks
      - What it shows
-   * - ``ring`` (``benches/ring.py``)
-     - bias, idac, ring, outbuf on transistors
-     - lowest and highest frequency over all bands, and the smallest overlap of neighbouring
-       bands as a share of the DAC span
-   * - ``loop`` (``benches/loop.py``)
-     - every block on transistors, the logic in Icarus through d_cosim
-     - presets band and code from the ring at its corner, runs open loop to find the first
-       feedback edge, then closes the loop with that edge 1 ns late and prints the frequency
-       error, phase error, power and spur over the last 20 reference cycles
-   * - ``logic`` (``benches/logic.py``)
-     - the logic in Icarus
-     - reset test, no output unknown after reset
+   * - ``ring``
+     - bias, idac, ring, outbuf
+     - lowest and highest frequency over all bands and codes, the least overlap of adjacent
+       bands and the largest band step; repeated at -40 and 125 °C with 1.71 V
+   * - ``drift``
+     - bias, idac, ring, outbuf, cpump, iro
+     - band and code calibrated for 600 MHz and 1.2 GHz at the corner's temperature, then the
+       code that holds the frequency at -40 and 125 °C from the worst accepted code; the least
+       distance to a DAC end, and the ratios of Kp, DAC gain and IRO frequency between the ends
+   * - ``tdc``
+     - bias, pfd, prescaler, counter, iro_ctrl, iro, sampler, wrap_counter, freq_counter
+     - the IRO-TDC with its controller and divider from a clean output-rate clock, chopped with
+       a short hold; the zero from two offsets outside the dead zone for each of 20 mismatch
+       samples; the dead-zone sweep and the LSB at typical; a tap moving at the sampling instant
+   * - ``model``
+     - every block (fits)
+     - block fits at the corner, then the loop model with the Verilated logic at every even N:
+       cold lock from reset, relock from standby, bandwidth and peaking with one count added to
+       and taken from each calibration count
+   * - ``drifted``
+     - every block (fits)
+     - the same fits and the drift ratios at the corner, then bandwidth and peaking calibrated at
+       one temperature end and run at the other
+   * - ``loop``
+     - every block, the logic in Icarus through d_cosim
+     - the model's settling run from preset codes with a 1 ns phase error, the code handed over
+       from a transistor ring run in the loop's conditions, then the transistor loop started in
+       that state; 20 compared cycles in lock give frequency and phase error, drift over the
+       window, the count per cycle, spur with the chop's lines, and power
+   * - ``step``
+     - every block, the logic in Icarus through d_cosim
+     - the same start, then a reference phase step of 100 ps and 10 compared cycles against the
+       model's response to the same step, with the proportional gains fitted to both
+   * - ``logic``
+     - the logic (Verilator around the model, and Icarus)
+     - the self-checking cases around the model, and the reset test, which checks every
+       flip-flop in 4-state logic
 
-The lock run starts from a supply ramp, not from an operating point, because the DC solution
-of the whole core can land where the ring's poly resistor has a negative voltage coefficient.
-It is bounded by a count of reference cycles, never by seconds. Its maximum time step is a
-fiftieth of an output period, so a frequency error of 100 ppm is well resolved.
+The transistor runs are bounded by counts of reference cycles, never by seconds, run one thread
+each and use fixed seeds. Every logic input in a transistor deck passes an adc_bridge with
+thresholds at 0.3 and 0.7 of the supply and 5 fF of load, so that a net left mid-rail reaches the
+logic as unknown. A lock figure is judged only on a window whose phase error has stopped moving,
+and the drift over the window is printed beside it and bounded by a row of its own.
 
-Block benches outside sign-off
-------------------------------
+Model agreement is judged over the first ten reference cycles after the phase step, where the
+loop gain shapes the response. Over a long window a loop with half the planned Kp still agrees
+within the limit, so the bench also compares the proportional gains fitted to the two responses.
 
-``benches/*.sp`` are plain ngspice decks for single blocks (PFD timing, pump currents and
-charge, divider timing and mismatch). ``benches/tdc.py`` runs the four IRO-TDC blocks together
-and prints the IRO frequency in both directions, code against offset with and without chopping,
-the LSB and the codes at zero offset. ``benches/behavioural_loop.py`` closes the loop on
-behavioural twins of the blocks and was used to choose the loop gains.
+Runs outside sign-off
+---------------------
 
-Rules for the benches still to come
------------------------------------
+These take too long for CI, or serve the design rather than the rows. Each is a make target, and
+its result is recorded in the datasheet, failures too.
 
-- Model agreement is judged over the first ten reference cycles after the phase step, where the
-  loop gain shapes the response. Over a long window a loop with half the planned Kp still agrees
-  within the limit. The bench also fails when the proportional gains fitted to the two
-  responses differ by more than 20 %.
-- The tdc bench finds the zero from two offsets outside the dead zone, chopped, for each of 20
-  mismatch samples with fixed seeds, and adds half the measured dead zone to the static phase
-  error.
-- The drift bench (``benches/drift.py``) presets band and code for 1.2 GHz and 600 MHz at the
-  corner, then finds the DAC code that holds each at the other temperature end and at both
-  supply ends with the band held. Every such code must lie within 0 to 1023. With the present
-  bias it needs -637 to 1691 at typical, so it joins sign-off together with a compensated bias.
-  Standby and a held loop at the other temperature come with the model.
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - What it runs
+   * - ``make tuning``
+     - the ring bench at the three corners and the tuning-curve plot
+   * - ``make idac-mismatch``
+     - the DAC's major-transition steps over 20 mismatch samples
+   * - ``make cpump-mismatch``
+     - the pump's up and down currents at code 16 over 20 mismatch samples
+   * - ``make acquisition``
+     - the transistor loop from preset codes with a 1 ns phase error until settled, at typical
+   * - ``make crossings``
+     - the block benches at slow and cold, fast and hot at 1.71 V, and passives against
+       transistors
+
+The tdc bench also takes the loop's own chop hold of 16 (``--hold 16``, 33 periods). It needs
+signoff's corner header, and it has not been run at slow and fast yet.
+
+The block decks in ``benches/*.sp`` (PFD timing, pump currents and charge, divider ratio and
+mismatch) take their corner from the signoff header, as every bench does.

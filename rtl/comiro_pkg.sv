@@ -1,8 +1,39 @@
-// Shared decode helpers for the IRO-TDC
+// Controller states, register addresses and the IRO-TDC decode helpers
 
 `timescale 1ps / 1ps
 
 package comiro_pkg;
+
+  typedef enum logic [3:0] {
+    S_OFF     = 4'd0,
+    S_BIAS    = 4'd1,
+    S_SEARCH  = 4'd2,
+    S_CAL_DAC = 4'd3,
+    S_CAL_IRO = 4'd4,
+    S_CAL_KP  = 4'd5,
+    S_START   = 4'd6,
+    S_RUN     = 4'd7,
+    S_STANDBY = 4'd8,
+    S_FAIL    = 4'd9
+  } state_t;
+
+  // Register addresses
+  localparam logic [3:0] R_N         = 4'd0;
+  localparam logic [3:0] R_CONTROL   = 4'd1;
+  localparam logic [3:0] R_HOLD      = 4'd2;
+  localparam logic [3:0] R_BAND_ICP  = 4'd3;
+  localparam logic [3:0] R_DAC       = 4'd4;
+  localparam logic [3:0] R_KI        = 4'd5;
+  localparam logic [3:0] R_OFFSET    = 4'd6;
+  localparam logic [3:0] R_KP_TARGET = 4'd7;
+  localparam logic [3:0] R_LOCK      = 4'd8;
+  localparam logic [3:0] R_MARGIN    = 4'd9;
+  localparam logic [3:0] R_STATUS    = 4'd10;
+  localparam logic [3:0] R_CODE      = 4'd11;
+  localparam logic [3:0] R_DAC_SPAN  = 4'd12;
+  localparam logic [3:0] R_KP_COUNT  = 4'd13;
+  localparam logic [3:0] R_IRO_FWD   = 4'd14;
+  localparam logic [3:0] R_IRO_BWD   = 4'd15;
 
   function automatic logic [3:0] popcount9(input logic [8:0] bits);
     popcount9 = '0;
@@ -36,6 +67,22 @@ package comiro_pkg;
     logic [3:0] turns;
     turns = johnson_count(wf) - johnson_count(wb);
     tdc_phase = 9'd18 * {5'b0, turns} + {4'b0, fine_phase(q)};
+  endfunction
+
+  // Ki scale 1024 h / (h - 1), rounded. Each run of h periods loses its first code to the
+  // swap mask, so the integral gain is raised to match.
+  function automatic logic [11:0] hold_scale(input logic [5:0] hold);
+    hold_scale = 12'd2048;
+    for (int h = 3; h < 64; h++)
+      if (hold == 6'(h)) hold_scale = 12'((2048 * h / (h - 1) + 1) / 2);
+  endfunction
+
+  // Estimator shift m with 2^m just above 32 (h - 1): a sequence of 2 (h - 1) codes moves the
+  // estimate by about a sixteenth of its error
+  function automatic logic [3:0] estimator_shift(input logic [5:0] hold);
+    estimator_shift = 4'd5;
+    for (int h = 3; h < 64; h++)
+      if (hold == 6'(h)) estimator_shift = 4'($clog2(32 * (h - 1)));
   endfunction
 
 endpackage

@@ -136,6 +136,25 @@ class PhaseTest(unittest.TestCase):
                 np.testing.assert_allclose(errors, offset, atol=1e-16)
                 self.assertAlmostEqual(measure.phase_error_ps(self.ref, self.ref + offset), 37.0, delta=1e-3)
 
+    def test_alternating(self):
+        # +50 and -30 ps in turn: the signed mean is 10 ps, the mean of magnitudes 40 ps
+        for first, second in ((50e-12, -30e-12), (-30e-12, 50e-12)):
+            with self.subTest(first=first):
+                offsets = np.where(np.arange(self.ref.size) % 2 == 0, first, second)
+                self.assertAlmostEqual(measure.phase_error_ps(self.ref, self.ref + offsets), 10.0, delta=1e-3)
+
+    def test_drifting(self):
+        # -30 to +10 ps over the last 20 cycles: signed mean -10 ps, mean of magnitudes 15.8 ps
+        for sign in (1, -1):
+            with self.subTest(sign=sign):
+                offsets = np.zeros(self.ref.size)
+                offsets[-20:] = sign * np.linspace(-30e-12, 10e-12, 20)
+                fb = self.ref + offsets
+                self.assertAlmostEqual(measure.phase_error_ps(self.ref, fb), 10.0, delta=1e-3)
+                errors = measure.window_errors_ps(self.ref, fb, 20)
+                self.assertAlmostEqual(errors[0], -30.0 * sign, delta=1e-3)
+                self.assertAlmostEqual(errors[-1], 10.0 * sign, delta=1e-3)
+
     def test_last_cycles_only(self):
         # a large settling error in the first 30 cycles must not reach the mean
         offsets = np.full(self.ref.size, 37e-12)
@@ -184,18 +203,168 @@ class SettledTest(unittest.TestCase):
     def test_first_settled_cycle(self):
         errors = [100, -50, 20, 5, -3, -20, 4, -3, 2, 1, 1]
         self.assertEqual(measure.settled_cycle(errors, 10, 3), 6)
-        self.assertEqual(measure.settled_cycle(errors, 10, 2), 3)
+        self.assertEqual(measure.settled_cycle(errors, 10, 2), 6)
         self.assertEqual(measure.settled_cycle(errors, 25, 3), 2)
+        self.assertEqual(measure.settled_cycle(errors, 200, 3), 0)
+
+    def test_leaves_the_band_later(self):
+        # inside from cycle 0 to 9, out at 10, inside again for the last 3
+        errors = [5] * 10 + [-50] + [5] * 3
+        self.assertEqual(measure.settled_cycle(errors, 10, 3), 11)
+        self.assertIsNone(measure.settled_cycle(errors, 10, 5))
 
     def test_never_settles(self):
         self.assertIsNone(measure.settled_cycle([100, 5, 50, 5, 50], 10, 2))
+        self.assertIsNone(measure.settled_cycle([5, 5, 5, 5, 50], 10, 1))
 
     def test_bad_input(self):
         for errors, threshold, hold in (([], 10, 1), ([1, np.nan, 1], 10, 1), ([1, 1], 10, 3),
-                                        ([1, 1], 0, 1), ([1, 1], 10, 0)):
+                                        ([1, 1], 0, 1), ([1, 1], 10, 0), (["high", 1], 10, 1)):
             with self.subTest(errors=errors, threshold=threshold, hold=hold):
                 with self.assertRaises(MeasureError):
                     measure.settled_cycle(errors, threshold, hold)
+
+
+class DriftTest(unittest.TestCase):
+    def test_ramp(self):
+        # -30 to -55 ps over 20 cycles is -25/19 ps a cycle, and the reverse is +25/19
+        ramp = np.linspace(-30, -55, 20)
+        self.assertAlmostEqual(measure.drift_ps_per_cycle(ramp), -25 / 19, delta=1e-9)
+        self.assertAlmostEqual(measure.drift_ps_per_cycle(ramp[::-1]), 25 / 19, delta=1e-9)
+
+    def test_alternating(self):
+        # +-20 ps in turn over 20 cycles adds -200/665 ps a cycle to a 1 ps a cycle ramp
+        cycles = np.arange(20)
+        errors = -40 + 1.0 * cycles + 20 * (-1.0) ** cycles
+        self.assertAlmostEqual(measure.drift_ps_per_cycle(errors), 1 - 200 / 665, delta=1e-9)
+        self.assertAlmostEqual(measure.drift_ps_per_cycle(np.full(20, -40.0)), 0.0, delta=1e-12)
+
+    def test_from_edges(self):
+        ref = 1.3e-9 + np.arange(40) / F_REF
+        offsets = -30e-12 - 1.5e-12 * np.arange(40)
+        errors = measure.window_errors_ps(ref, ref + offsets, 20)
+        self.assertEqual(errors.size, 20)
+        self.assertAlmostEqual(measure.drift_ps_per_cycle(errors), -1.5, delta=1e-6)
+
+    def test_bad_input(self):
+        for errors in ([], [1.0, 2.0], [1.0, np.nan, 3.0], ["a", "b", "c"], np.ones((3, 3))):
+            with self.subTest(errors=errors), self.assertRaises(MeasureError):
+                measure.drift_ps_per_cycle(errors)
+        ref = 1.3e-9 + np.arange(10) / F_REF
+        with self.assertRaises(MeasureError):
+            measure.window_errors_ps(ref, ref + 5e-12, 20)
+        with self.assertRaises(MeasureError):
+            measure.window_errors_ps(ref, ref + 5e-12, 1)
+
+
+class CountTest(unittest.TestCase):
+    N = 24
+
+    def setUp(self):
+        self.ref = 5e-9 + np.arange(21) / F_REF
+
+    def output(self, phase, stop_after=2):
+        """Output edges at N times the reference, PHASE output periods after each reference edge."""
+        period = 1 / (self.N * F_REF)
+        count = (self.ref.size - 1 + stop_after) * self.N + 1
+        return self.ref[0] - period + phase * period + np.arange(count + self.N) * period
+
+    def test_locked(self):
+        for phase in (0.0, 0.37, 0.99):
+            with self.subTest(phase=phase):
+                counts = measure.cycle_counts(self.ref, self.output(phase))
+                np.testing.assert_array_equal(counts, np.full(20, self.N))
+
+    def test_edges_on_the_reference(self):
+        # edges right on the reference edges, +-1 ps in turn, still count 24 every cycle
+        out = self.output(0.0)
+        out = out + 1e-12 * (-1.0) ** np.arange(out.size)
+        np.testing.assert_array_equal(measure.cycle_counts(self.ref, out), np.full(20, self.N))
+
+    def test_double_rate(self):
+        out = self.output(0.3)
+        doubled = np.sort(np.concatenate((out, out + 0.5 / (self.N * F_REF))))
+        np.testing.assert_array_equal(measure.cycle_counts(self.ref, doubled), np.full(20, 2 * self.N))
+
+    def test_extra_and_missing(self):
+        # one cycle with N + 1 output edges and one with N - 1, spread evenly over their periods
+        for extra, missing in ((5, 9), (9, 5)):
+            with self.subTest(extra=extra, missing=missing):
+                starts = np.concatenate(([self.ref[0] - 1 / F_REF], self.ref))
+                cycles = np.full(starts.size, self.N)
+                cycles[extra + 1], cycles[missing + 1] = self.N + 1, self.N - 1
+                out = np.concatenate([start + (np.arange(count) + 0.5) / (count * F_REF)
+                                      for start, count in zip(starts, cycles)])
+                counts = measure.cycle_counts(self.ref, out)
+                self.assertEqual(counts[extra], self.N + 1)
+                self.assertEqual(counts[missing], self.N - 1)
+                self.assertEqual(int(np.sum(counts == self.N)), 18)
+                self.assertEqual(counts.size, 20)
+
+    def test_bad_input(self):
+        out = self.output(0.5)
+        cases = {
+            "stops early": (self.ref, out[out < self.ref[-3]]),
+            "starts late": (self.ref, out[out > self.ref[2]]),
+            "unsorted": (self.ref, out[::-1]),
+            "nan": (self.ref, np.where(np.arange(out.size) == 30, np.nan, out)),
+            "empty": (self.ref, []),
+            "one reference edge": (self.ref[:1], out),
+        }
+        for name, (ref, edges) in cases.items():
+            with self.subTest(name), self.assertRaises(MeasureError):
+                measure.cycle_counts(ref, edges)
+
+
+class StepTest(unittest.TestCase):
+    def response(self, kp, step=-100.0, count=12):
+        return step * (1 - kp) ** np.arange(count)
+
+    def test_kp(self):
+        for kp in (0.21, 0.105):
+            with self.subTest(kp=kp):
+                self.assertAlmostEqual(measure.fitted_kp(self.response(kp)), kp, delta=1e-9)
+                self.assertAlmostEqual(measure.fitted_kp(self.response(kp, step=60.0)), kp, delta=1e-9)
+        # a correction of the wrong sign grows the error
+        self.assertAlmostEqual(measure.fitted_kp(self.response(-0.1)), -0.1, delta=1e-9)
+
+    def test_response(self):
+        # 40 ps of static error ahead of a -100 ps step
+        errors = np.concatenate((np.full(6, 40.0) + [1, -1, 1, -1, 1, -1], 40 + self.response(0.21)))
+        response = measure.step_response_ps(errors, 6, before=6)
+        np.testing.assert_allclose(response, self.response(0.21), atol=1e-9)
+        self.assertAlmostEqual(measure.fitted_kp(response), 0.21, delta=1e-9)
+
+    def test_agreement(self):
+        model = self.response(0.21)
+        for measured, expected in ((model + 5.0, 5.0), (model + 5.0 * (-1.0) ** np.arange(12), 5.0), (model, 0.0)):
+            with self.subTest(expected=expected):
+                self.assertAlmostEqual(measure.step_error_pct(measured, model, -100.0), expected, delta=1e-9)
+                self.assertAlmostEqual(measure.step_error_pct(model, measured, -100.0), expected, delta=1e-9)
+        # a Kp halved must not agree over the first ten cycles
+        halved = self.response(0.105)
+        self.assertGreater(measure.step_error_pct(halved, model, -100.0), 20.0)
+        self.assertAlmostEqual(measure.step_error_pct(halved, model, -100.0),
+                               measure.step_error_pct(model, halved, -100.0), delta=1e-12)
+
+    def test_bad_input(self):
+        good = self.response(0.21)
+        with self.assertRaises(MeasureError):
+            measure.fitted_kp(np.zeros(12))
+        with self.assertRaises(MeasureError):
+            measure.fitted_kp(good[:5])
+        with self.assertRaises(MeasureError):
+            measure.fitted_kp(np.where(np.arange(12) == 3, np.nan, good))
+        with self.assertRaises(MeasureError):
+            measure.step_error_pct(good, good, 0.0)
+        with self.assertRaises(MeasureError):
+            measure.step_error_pct(good[:8], good, -100.0)
+        with self.assertRaises(MeasureError):
+            measure.step_error_pct(good, ["x"] * 12, -100.0)
+        with self.assertRaises(MeasureError):
+            measure.step_response_ps(good, 2, before=5)
+        with self.assertRaises(MeasureError):
+            measure.step_response_ps(good, 12, before=5)
 
 
 class PowerTest(unittest.TestCase):
@@ -273,6 +442,40 @@ class SpurTest(unittest.TestCase):
                 self.assertAlmostEqual(lower, lower_dbc, delta=0.1)
                 self.assertAlmostEqual(upper, upper_dbc, delta=0.1)
                 self.assertAlmostEqual(measure.spur_dbc(self.t, v, 200e-9, 600e-9, F_REF, F_OUT), -30, delta=0.1)
+
+    def test_chop_lines(self):
+        # phase modulation at fref/32 and fref/2 over one whole chop sequence, in both orders
+        t = time_grid(700e-9, seed=5)
+        for chop_dbc, half_dbc in ((-40, -50), (-50, -40)):
+            with self.subTest(chop=chop_dbc, half=half_dbc):
+                phase = (2 * np.pi * F_OUT * t + 2 * 10 ** (chop_dbc / 20) * np.sin(2 * np.pi * F_REF / 32 * t)
+                         + 2 * 10 ** (half_dbc / 20) * np.sin(2 * np.pi * F_REF / 2 * t + 0.4))
+                v = clock(t, phase)
+                chop, half = measure.chop_lines_dbc(t, v, 20e-9, 680e-9, F_REF, F_OUT)
+                self.assertAlmostEqual(chop, chop_dbc, delta=0.5)
+                self.assertAlmostEqual(half, half_dbc, delta=0.5)
+                self.assertLess(measure.spur_dbc(t, v, 20e-9, 680e-9, F_REF, F_OUT), -70)
+
+    def test_chop_line_larger_side(self):
+        t = time_grid(700e-9, seed=6)
+        carrier = 2 * np.pi * F_OUT * t
+        offset = 2 * np.pi * F_REF / 32 * t
+        for upper_dbc, lower_dbc in ((-30, -40), (-40, -30)):
+            with self.subTest(upper=upper_dbc, lower=lower_dbc):
+                v = (np.cos(carrier) + 10 ** (upper_dbc / 20) * np.cos(carrier + offset)
+                     + 10 ** (lower_dbc / 20) * np.cos(carrier - offset))
+                chop, _ = measure.chop_lines_dbc(t, v, 20e-9, 680e-9, F_REF, F_OUT)
+                self.assertAlmostEqual(chop, -30, delta=0.1)
+
+    def test_chop_window_too_short(self):
+        # 20 reference periods hold no whole chop sequence
+        v = np.sin(modulated(self.t, 0.02))
+        with self.assertRaises(MeasureError):
+            measure.chop_lines_dbc(self.t, v, 200e-9, 600e-9, F_REF, F_OUT)
+        with self.assertRaises(MeasureError):
+            measure.chop_lines_dbc(self.t, v, 200e-9, 600e-9, F_REF, F_OUT, hold=0)
+        with self.assertRaises(MeasureError):
+            measure.sidebands(self.t, v, 200e-9, 600e-9, F_OUT, [F_REF / 3], F_REF)
 
     def test_window_of_measured_edges(self):
         # reference edges a few ps off the ideal grid still give 20 whole periods

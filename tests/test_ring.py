@@ -144,6 +144,29 @@ class PresetTest(unittest.TestCase):
         self.assertTrue(all(b > a for a, b in zip(guesses, guesses[1:])))
 
 
+class AcceptTest(unittest.TestCase):
+    def test_default_window(self):
+        self.assertEqual(ring.accepted_codes(171, 64), (235, 788))
+        self.assertEqual(ring.accepted_codes(0, 64), (64, 959))
+
+    def test_no_code_left_raises(self):
+        with self.assertRaises(RingError):
+            ring.accepted_codes(500, 64)
+
+    def test_segments_meet_their_ends(self):
+        guesses = ring.estimate_segments(0.45e9, 0.9e9, 0.95e9, 1.5e9)
+        for band, value in ((0, 0.45e9), (15, 0.9e9), (16, 0.95e9), (31, 1.5e9)):
+            self.assertAlmostEqual(guesses[band], value, delta=1)
+        # periods are linear within a segment: band 8 lies on the line between bands 0 and 15
+        period = 1 / 0.9e9 + (1 / 0.45e9 - 1 / 0.9e9) * 7 / 15
+        self.assertAlmostEqual(guesses[8], 1 / period, delta=1)
+
+    def test_code_lines(self):
+        lines = ring._code_lines(0b1000100101)
+        self.assertEqual(lines[:31], [1] * 17 + [0] * 14)
+        self.assertEqual(lines[31:], [1, 0, 1, 0, 0])
+
+
 class SweepCaseTest(unittest.TestCase):
     """A typical-corner sweep written by the bench, with the figures it printed."""
 

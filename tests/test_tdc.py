@@ -1,4 +1,4 @@
-"""Decoding of the IRO-TDC state, as benches/tdc.py and the logic do it."""
+"""Decoding and measurement code of the IRO-TDC bench, against known answers."""
 
 import json
 import sys
@@ -28,6 +28,27 @@ def encode(phase):
     return taps, forward, [0] * tdc.COUNT_BITS
 
 
+def chop_orders(periods, hold, first=1):
+    """Order of each period for a chop that holds each order for HOLD periods."""
+    if hold < 1:
+        raise ValueError("hold must be at least 1")
+    return [first if (k // hold) % 2 == 0 else 1 - first for k in range(periods)]
+
+
+def ideal_steps(offset, orders, f_iro=1.25e9, skew=0.0, start=5000.3):
+    """Steps of an ideal IRO that runs one way from ref to mid and the other way from mid to ref.
+
+    With order 1 it runs forward first. SKEW moves the lock point of every period alike.
+    """
+    phase, states = start, []
+    for order in [1] + list(orders):
+        states.append(encode(int(np.floor(phase))))
+        first = 18 * f_iro * (tdc.TS / 2 + offset - skew)
+        second = 18 * f_iro * (tdc.TS / 2 - offset + skew)
+        phase += (first - second) if order else (second - first)
+    return tdc.period_steps(states)
+
+
 class FinePhase(unittest.TestCase):
     def test_known_patterns(self):
         for case in CASES["taps"]:
@@ -42,14 +63,21 @@ class FinePhase(unittest.TestCase):
             with self.assertRaises(tdc.DecodeError):
                 tdc.fine_phase(bad)
 
+    def test_logic_decodes_a_bubble_by_its_ones(self):
+        taps = encode(13)[0]
+        self.assertEqual(tdc.logic_fine(taps), 13)
+        for bad in CASES["bubbled_taps"]:
+            fine = tdc.logic_fine(bad)
+            self.assertTrue(0 <= fine < tdc.STATES, bad)
+        # one tap read wrong moves the fine phase by one step
+        wrong = list(taps)
+        wrong[4] ^= 1
+        self.assertEqual(abs(tdc.logic_fine(wrong) - 13), 1)
+
     def test_bubbles_raise(self):
         for bad in CASES["bubbled_taps"]:
             with self.assertRaises(tdc.DecodeError):
                 tdc.fine_phase(bad)
-
-    def test_every_legal_pattern_decodes_once(self):
-        fines = sorted(tdc.fine_phase(encode(k)[0]) for k in range(tdc.STATES))
-        self.assertEqual(fines, list(range(tdc.STATES)))
 
 
 class JohnsonCount(unittest.TestCase):
@@ -68,123 +96,303 @@ class JohnsonCount(unittest.TestCase):
             self.assertFalse(tdc.is_johnson(bad))
             with self.assertRaises(tdc.DecodeError):
                 tdc.johnson_count(bad)
+
+
+class Steps(unittest.TestCase):
+    def test_forward_and_backward_wraps(self):
+        before = (encode(17)[0], [1, 0, 0, 0, 0, 0, 0, 0], [0] * 8)
+        after = (encode(18)[0], [1, 1, 0, 0, 0, 0, 0, 0], [0] * 8)
+        self.assertEqual(tdc.period_steps([before, after]), [1])
+        back = (encode(17)[0], [1, 1, 0, 0, 0, 0, 0, 0], [1, 0, 0, 0, 0, 0, 0, 0])
+        self.assertEqual(tdc.period_steps([after, back]), [-1])
+
+    def test_steps_wrap_into_range(self):
+        # 280 to 10 is +18 modulo 288, and 0 to 144 reads -144
+        a = (encode(280 % 18)[0], [0, 0, 0, 0, 0, 0, 1, 1], [0] * 8)   # 14 turns, fine 10
+        b = (encode(10)[0], [0] * 8, [0] * 8)
+        self.assertEqual(tdc.unwrapped_phase(*a), 262)
+        self.assertEqual(tdc.period_steps([a, b]), [36])
+        c = (encode(0)[0], [1] * 8, [0] * 8)                          # 8 turns: 144
+        self.assertEqual(tdc.period_steps([b, c]), [134])
+        self.assertEqual(tdc.period_steps([(encode(0)[0], [0] * 8, [0] * 8), c]), [-144])
+
+    def test_race_is_filtered_after_a_small_step(self):
+        # a count one turn old reads 18 low; after a small step the logic keeps the fine step
+        s0 = encode(20)
+        s1 = encode(22)
+        late = (encode(19 + 18)[0], s1[1], s1[2])   # fine moved on by one turn's wrap, count did not
+        steps = tdc.period_steps([s0, s1, late])
+        self.assertEqual(steps, [2, -3])
+        # the same jump after a large step is taken as real
+        s1 = encode(40)
+        late = (encode(41 + 18)[0], s1[1], s1[2])
+        self.assertEqual(tdc.period_steps([s0, s1, late]), [20, 1])
+
+    def test_missing_sample_raises(self):
         with self.assertRaises(tdc.DecodeError):
-            tdc.johnson_count([1, 0, 0])
-
-
-class Wraps(unittest.TestCase):
-    def test_forward_wrap(self):
-        before = tdc.unwrapped_phase(encode(17)[0], [1, 0, 0, 0, 0, 0, 0, 0], [0] * 8)
-        after = tdc.unwrapped_phase(encode(18)[0], [1, 1, 0, 0, 0, 0, 0, 0], [0] * 8)
-        self.assertEqual((before, after), (35, 36))
-        self.assertEqual(tdc.period_codes([before, after], [1, 1]), [1])
-
-    def test_backward_wrap(self):
-        taps_zero = encode(0)[0]
-        taps_last = encode(17)[0]
-        before = tdc.unwrapped_phase(taps_zero, [1, 1, 1, 0, 0, 0, 0, 0], [1, 0, 0, 0, 0, 0, 0, 0])
-        after = tdc.unwrapped_phase(taps_last, [1, 1, 1, 0, 0, 0, 0, 0], [1, 1, 0, 0, 0, 0, 0, 0])
-        self.assertEqual((before, after), (36, 35))
-        self.assertEqual(tdc.period_codes([before, after], [1, 1]), [-1])
-
-    def test_missing_or_garbled_counter_raises(self):
-        taps = encode(5)[0]
+            tdc.period_steps([encode(3)])
         with self.assertRaises(tdc.DecodeError):
-            tdc.unwrapped_phase(taps, None, [0] * 8)
+            tdc.period_steps([encode(3), (None, [0] * 8, [0] * 8)])
+
+
+class Chop(unittest.TestCase):
+    def test_orders_hold_and_swap(self):
+        self.assertEqual(chop_orders(8, 2), [1, 1, 0, 0, 1, 1, 0, 0])
+        self.assertEqual(chop_orders(6, 3, first=0), [0, 0, 0, 1, 1, 1])
+        with self.assertRaises(ValueError):
+            chop_orders(4, 0)
+
+    def test_mask_and_negate(self):
+        orders = [1, 1, 1, 0, 0, 0, 1]
+        steps = [30, 5, 4, -31, -6, -5, 29]
+        self.assertEqual(tdc.chop_codes(steps, orders), [None, 5, 4, None, 6, 5, None])
+
+    def test_missing_step_stays_masked(self):
+        self.assertEqual(tdc.chop_codes([1, None, 2], [1, 1, 1]), [None, None, 2])
+
+    def test_bad_input_raises(self):
         with self.assertRaises(tdc.DecodeError):
-            tdc.unwrapped_phase(taps, [0] * 8, CASES["garbled_counts"][0])
+            tdc.chop_codes([1, 2], [1])
         with self.assertRaises(tdc.DecodeError):
-            tdc.unwrapped_phase(None, [0] * 8, [0] * 8)
+            tdc.chop_codes([1, 2], [1, 2])
 
-    def test_forward_and_backward_turns_cancel(self):
-        taps = encode(7)[0]
-        three = [1, 1, 1, 0, 0, 0, 0, 0]
-        self.assertEqual(tdc.unwrapped_phase(taps, three, three), 7)
-        # 15 forward and 1 backward turn: F - B = 14
-        self.assertEqual(tdc.unwrapped_phase(taps, [0] * 7 + [1], [1] + [0] * 7), 14 * 18 + 7)
+    def test_preset_start_counts_the_first_period(self):
+        self.assertEqual(tdc.chop_codes([3, 4, -30, -5], [1, 1, 0, 0], before=1), [3, 4, None, 5])
+        self.assertEqual(tdc.chop_codes([3, 4, -30, -5], [1, 1, 0, 0], before=0), [None, 4, None, 5])
 
-    def test_modulus_wraps_into_range(self):
-        self.assertEqual(tdc.period_codes([280, 10], [1, 1]), [18])
-        self.assertEqual(tdc.period_codes([10, 280], [1, 1]), [-18])
-        self.assertEqual(tdc.period_codes([0, 144], [1, 1]), [-144])
+    def test_plan_keeps_whole_pairs(self):
+        orders, targets, groups = tdc.plan([-1e-10, 1e-10], 1)
+        self.assertEqual(orders, [1, 1, 0, 0, 0])
+        self.assertEqual(targets, [-1e-10, 1e-10, 1e-10, 1e-10, -1e-10])
+        codes = tdc.chop_codes([1] * 5, orders, before=1)
+        # every offset keeps one valid period in each order, and only the swap is masked
+        for index in (0, 1):
+            kept = {orders[k] for k, c in enumerate(codes) if c is not None and groups[k] == index}
+            self.assertEqual(kept, {0, 1})
+        self.assertEqual([k for k, c in enumerate(codes) if c is None], [2])
 
-    def test_order_zero_negates(self):
-        self.assertEqual(tdc.period_codes([0, 9, 5, 5], [1, 1, 0, 1]), [9, 4, 0])
+    def test_plan_of_the_loop_hold_and_of_a_sweep(self):
+        orders, _, groups = tdc.plan([0.0, 1.0], 8)
+        self.assertEqual(orders.count(1), 16)
+        self.assertEqual(orders.count(0), 17)
+        self.assertEqual(groups[:16], [0] * 8 + [1] * 8)
+        orders, targets, groups = tdc.plan([1.0, 2.0, 3.0], 1)
+        self.assertEqual(targets, [1.0, 2.0, 3.0, 3.0, 3.0, 2.0, 1.0])
+        with self.assertRaises(ValueError):
+            tdc.plan([1.0], 0)
 
-    def test_bad_order_raises(self):
+    def test_ideal_iro_gain_and_sign(self):
+        # 36 * 1.25 GHz * 200 ps = 9 LSB a period; order 0 periods read the same once negated
+        orders = chop_orders(12, 3)
+        codes = [c for c in tdc.chop_codes(ideal_steps(200e-12, orders), orders) if c is not None]
+        self.assertEqual(len(codes), 8)
+        self.assertAlmostEqual(np.mean(codes), 9, delta=0.5)
+        codes = [c for c in tdc.chop_codes(ideal_steps(-200e-12, orders), orders) if c is not None]
+        self.assertAlmostEqual(np.mean(codes), -9, delta=0.5)
+
+
+class Zero(unittest.TestCase):
+    def test_line_through_two_points(self):
+        zero, slope = tdc.zero_offset([-100e-12, 100e-12], [-5.0, 3.0])
+        self.assertAlmostEqual(zero * 1e12, 25.0)
+        self.assertAlmostEqual(slope * 1e-12, 0.04)
+        # the same points in the other order give the same line
+        zero, slope = tdc.zero_offset([100e-12, -100e-12], [3.0, -5.0])
+        self.assertAlmostEqual(zero * 1e12, 25.0)
+
+    def test_ideal_chopped_zero_follows_skew(self):
+        orders = chop_orders(16, 4)
+        points = []
+        for offset in (-150e-12, 150e-12):
+            codes = [c for c in tdc.chop_codes(ideal_steps(offset, orders, skew=40e-12), orders) if c is not None]
+            points.append(np.mean(codes))
+        zero, _ = tdc.zero_offset([-150e-12, 150e-12], points)
+        self.assertAlmostEqual(zero * 1e12, 40.0, delta=6.0)
+
+    def test_flat_or_bad_points_raise(self):
         with self.assertRaises(tdc.DecodeError):
-            tdc.period_codes([0, 1], [1, 2])
+            tdc.zero_offset([-1e-10, 1e-10], [2.0, 2.0])
         with self.assertRaises(tdc.DecodeError):
-            tdc.period_codes([0, 1, 2], [1, 1])
+            tdc.zero_offset([-1e-10, 1e-10], [float("nan"), 2.0])
 
 
-class IdealIro(unittest.TestCase):
-    """An ideal IRO at 1.25 GHz, forward from ref to mid and backward to the next ref."""
+class Offsets(unittest.TestCase):
+    def test_target_plus_median(self):
+        targets = [-100e-12, 100e-12, 100e-12, 100e-12, -100e-12]
+        errors = [x + 30e-12 + noise for x, noise in zip(targets, [2e-12, -3e-12, 0.0, 8e-12, -1e-12])]
+        settled, scatter = tdc.settled_offsets(errors, targets)
+        self.assertAlmostEqual(settled[0] * 1e12, -70.0)
+        self.assertAlmostEqual(settled[1] * 1e12, 130.0)
+        self.assertAlmostEqual(scatter * 1e12, 8.0)
 
-    def codes(self, tin_offset, periods=12, f_iro=1.25e9):
-        phase = 5000.0
-        phases = []
-        for _ in range(periods):
-            phase += 18 * f_iro * (tdc.TS / 2 + tin_offset)
-            phase -= 18 * f_iro * (tdc.TS / 2 - tin_offset)
-            # a forward-only encoder stands in for the two counters: F - B is all that matters
-            taps, forward, backward = encode(int(np.floor(phase)))
-            phases.append(tdc.unwrapped_phase(taps, forward, backward))
-        return tdc.period_codes(phases, [1] * periods)
-
-    def test_gain_is_36_f_tin(self):
-        # 36 * 1.25 GHz * 200 ps = 9 LSB a period, so 11 periods sum to 99 exactly
-        codes = self.codes(200e-12)
-        self.assertEqual(sum(codes), 99)
-        self.assertTrue(all(c in (9, 10, 8) for c in codes))
-
-    def test_sign_follows_offset(self):
-        self.assertEqual(sum(self.codes(-200e-12)), -99)
-        self.assertEqual(sum(self.codes(0.0)), 0)
+    def test_missing_offsets_fail(self):
+        with self.assertRaises(tdc.BenchError):
+            tdc.settled_offsets([None, 1e-12, None], [0.0, 0.0, 0.0])
 
 
-class ReadStates(unittest.TestCase):
-    """Levels read from a wrdata file in the bench's own format."""
+class Preset(unittest.TestCase):
+    def levels(self, order):
+        found = {}
+        for line in tdc.preset_lines(1.8, order):
+            for word in line.split()[1:]:
+                name, value = word.split("=")
+                found[name] = float(value)
+        return found
 
-    def write(self, folder, level):
-        names = [f"q{j}" for j in range(tdc.TAPS)] + [f"wf{j}" for j in range(8)] + [f"wb{j}" for j in range(8)]
-        times = np.array([0.0, 10e-9, 30e-9])
-        columns = []
-        for name in names:
-            columns += [times, np.full(3, level.get(name, 0.0))]
-        np.savetxt(Path(folder) / "states.txt", np.column_stack(columns))
-        return names
+    def test_en_starts_against_the_order(self):
+        for order in (0, 1):
+            v = self.levels(order)
+            m = v["v(xiro_ctrl.m_t)"] > 0.9
+            r = v["v(xiro_ctrl.r_t)"] > 0.9
+            self.assertEqual(r != m, order == 0)
+            self.assertEqual(v["v(iro_en)"] > 0.9, order == 0)
+            self.assertEqual(v["v(xiro_ctrl.load_s)"] > 0.9, r)
 
-    def test_levels_become_bits(self):
-        with tempfile.TemporaryDirectory() as folder:
-            names = self.write(folder, {"q0": 1.8, "wf0": 1.8})
-            states = tdc.read_states(folder, [0.0, 5e-9], names, 1.8)
-        self.assertEqual(states, [([1] + [0] * 8, [1] + [0] * 7, [0] * 8)])
+    def test_wrap_counts_start_at_zero(self):
+        v = self.levels(1)
+        bits = [int(v[f"v(xwrap_counter.fj{j})"] > 0.9) for j in range(tdc.COUNT_BITS)]
+        self.assertEqual(tdc.johnson_count(bits), 0)
+        # the first master takes the inverted last bit, the others the bit before
+        self.assertLess(v["v(xwrap_counter.b0_m)"], 0.9)
+        self.assertGreater(v["v(xwrap_counter.b3_m)"], 0.9)
 
-    def test_mid_rail_raises(self):
-        with tempfile.TemporaryDirectory() as folder:
-            names = self.write(folder, {"q3": 0.9})
+
+class Sweep(unittest.TestCase):
+    def groups(self, offsets, zero, lsb, dead=0.0, skew=0.0):
+        """Ideal phase steps, flat within DEAD of the zero, order 0 moved by SKEW."""
+        found = []
+        for offset in offsets:
+            by_order = {}
+            for order, shift in ((1, skew), (0, -skew)):
+                x = offset - zero - shift
+                x = 0.0 if abs(x) < dead / 2 else x - np.sign(x) * dead / 2
+                by_order[order] = x / lsb
+            found.append(dict(offset=offset, by_order=by_order))
+        return found
+
+    def test_line_zero_and_lsb(self):
+        offsets = np.arange(-100, 101, 25) * 1e-12
+        found = tdc.sweep_figures(self.groups(offsets, 12e-12, 27e-12, skew=20e-12))
+        self.assertAlmostEqual(found["zero"] * 1e12, 12.0, delta=0.5)
+        self.assertAlmostEqual(found["lsb"] * 1e12, 27.0, delta=0.5)
+        self.assertAlmostEqual(found["dead_zone"] * 1e12, 0.0, delta=2.0)
+        self.assertAlmostEqual(found["order_zeros"][0] * 1e12, 32.0, delta=0.5)
+        self.assertAlmostEqual(found["order_zeros"][1] * 1e12, -8.0, delta=0.5)
+
+    def test_dead_zone_is_the_flat_part(self):
+        offsets = np.arange(-150, 151, 10) * 1e-12
+        found = tdc.sweep_figures(self.groups(offsets, -5e-12, 27e-12, dead=60e-12))
+        self.assertAlmostEqual(found["dead_zone"] * 1e12, 60.0, delta=8.0)
+        self.assertAlmostEqual(found["zero"] * 1e12, -5.0, delta=3.0)
+
+    def test_dead_zone_of_either_order(self):
+        offsets = np.arange(-150, 151, 10) * 1e-12
+        for flat in (1, 0):
+            groups = self.groups(offsets, 0.0, 27e-12)
+            wide = self.groups(offsets, 0.0, 27e-12, dead=50e-12)
+            for plain, other in zip(groups, wide):
+                plain["by_order"][flat] = other["by_order"][flat]
+            self.assertAlmostEqual(tdc.sweep_figures(groups)["dead_zone"] * 1e12, 50.0, delta=8.0)
+
+    def test_sweep_that_stays_flat_fails(self):
+        offsets = np.arange(-50, 51, 25) * 1e-12
+        with self.assertRaises(tdc.DecodeError):
+            tdc.flat_width(offsets, [0.0] * 5, 0.25)
+        with self.assertRaises(tdc.DecodeError):
+            tdc.fit_line([1e-12], [1.0])
+
+
+class Aperture(unittest.TestCase):
+    def rows(self, instant, taken_early=True):
+        return [(k * 1e-12, (k * 1e-12 < instant) == taken_early) for k in range(60, 110)]
+
+    def test_instant_between_taken_and_missed(self):
+        table = tdc.instants({(0, True): self.rows(80.3e-12), (0, False): self.rows(71.7e-12)})
+        self.assertAlmostEqual(table[(0, True)] * 1e12, 80.5)
+        self.assertAlmostEqual(table[(0, False)] * 1e12, 71.5)
+
+    def test_a_stray_decision_does_not_move_the_split(self):
+        rows = self.rows(85.2e-12)
+        rows[3] = (rows[3][0], False)
+        self.assertAlmostEqual(tdc.instants({(2, True): rows})[(2, True)] * 1e12, 85.5)
+
+    def test_worst_skew_in_either_order(self):
+        table = {(0, True): 80e-12, (0, False): 78e-12, (1, True): 70e-12, (1, False): 79e-12}
+        self.assertAlmostEqual(tdc.aperture_skew(table) * 1e12, 9.0)
+        table = {(0, True): 70e-12, (0, False): 79e-12, (1, True): 80e-12, (1, False): 78e-12}
+        self.assertAlmostEqual(tdc.aperture_skew(table) * 1e12, 9.0)
+
+    def test_unbracketed_sweep_raises(self):
+        with self.assertRaises(tdc.BenchError):
+            tdc.instants({(0, True): [(k * 1e-12, True) for k in range(10)]})
+        with self.assertRaises(tdc.BenchError):
+            tdc.aperture_skew({})
+
+
+class Levels(unittest.TestCase):
+    def test_bridge_thresholds(self):
+        self.assertEqual(tdc.level_bits([0.1, 1.7, 0.54, 1.26], 1.8, "q"), [0, 1, 0, 1])
+        for middle in (0.55, 0.9, 1.25):
             with self.assertRaises(tdc.DecodeError):
-                tdc.read_states(folder, [0.0, 5e-9], names, 1.8)
+                tdc.level_bits([0.0, middle], 1.8, "q")
 
-    def test_short_run_raises(self):
+    def test_states_from_a_waveform_file(self):
+        names = [f"q{j}" for j in range(tdc.TAPS)] + [f"wf{j}" for j in range(8)] + [f"wb{j}" for j in range(8)]
+        t = np.array([0.0, 10e-9, 30e-9])
+        data = {n: np.zeros(3) for n in names}
+        data["q0"][:] = 1.8
+        data["wf0"][:] = 1.8
+        states = tdc.sample_states(t, data, [5e-9], 1.8)
+        self.assertEqual(states, [([1] + [0] * 8, [1] + [0] * 7, [0] * 8)])
+        with self.assertRaises(tdc.BenchError):
+            tdc.sample_states(t, data, [40e-9], 1.8)
+
+    def test_missing_waveform_file_raises(self):
         with tempfile.TemporaryDirectory() as folder:
-            names = self.write(folder, {})
             with self.assertRaises(tdc.spice.SpiceError):
-                tdc.read_states(folder, [0.0, 40e-9], names, 1.8)
-
-    def test_missing_file_raises(self):
-        with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(tdc.spice.SpiceError):
-                tdc.read_states(folder, [0.0, 5e-9], ["q0"], 1.8)
+                tdc.spice.read_wrdata(Path(folder) / "main.txt", ["q0"])
 
 
-class Crossings(unittest.TestCase):
-    def test_sine_frequency(self):
+class Waveforms(unittest.TestCase):
+    def test_sine_crossings_both_ways(self):
         t = np.linspace(0, 10e-9, 20001)
         v = 0.9 + 0.9 * np.sin(2 * np.pi * 1.1e9 * t)
-        edges = tdc.crossings(t, v, 0.9)
-        self.assertAlmostEqual((len(edges) - 1) / (edges[-1] - edges[0]) / 1e9, 1.1, places=4)
+        up = tdc.crossings(t, v, 0.9)
+        down = tdc.crossings(t, v, 0.9, rising=False)
+        self.assertAlmostEqual((len(up) - 1) / (up[-1] - up[0]) / 1e9, 1.1, places=4)
+        # a falling crossing comes half a period after each rising one
+        self.assertAlmostEqual((down[0] - up[0]) * 1.1e9, 0.5, places=3)
+
+    def test_clock_phase_steps_add_up(self):
+        points = tdc.clock_shift_points([(3e-9, 100e-12), (8e-9, -40e-12)])
+        self.assertEqual(points[0], (0.0, 0.0))
+        self.assertAlmostEqual(points[2][0], 3e-9 + tdc.CLOCK_RAMP)
+        self.assertAlmostEqual(points[2][1], 100e-12)
+        self.assertAlmostEqual(points[-1][1], 60e-12)
+        # the steps are sorted by time whatever order they come in
+        self.assertEqual(tdc.clock_shift_points([(8e-9, -40e-12), (3e-9, 100e-12)]), points)
+
+    def test_clock_source_follows_the_shift(self):
+        line = tdc.clock_lines(1e-9, [(3e-9, -100e-12)], 1.8)[0]
+        self.assertTrue(line.startswith("bclk clk_s 0 v = "))
+        self.assertIn("-1.000000e-10", line)
+        with self.assertRaises(tdc.BenchError):
+            tdc.clock_shift_points([(3e-9, 1e-12), (4e-9, 1e-12)])
+
+    def test_gated_counts_widen_only_near_an_edge(self):
+        t = np.linspace(0, 30e-9, 30001)
+        v = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * t)
+        # rising crossings at whole nanoseconds; a gate from 2.5 to 12.5 ns sees exactly ten
+        self.assertEqual(tdc.gated_counts(t, v, 2.5e-9, 12.5e-9, 1.8), (10, 10))
+        self.assertEqual(tdc.gated_counts(t, v, 2.95e-9, 12.5e-9, 1.8), (9, 10))
+        self.assertEqual(tdc.gated_counts(t, v, 2.5e-9, 12.95e-9, 1.8), (10, 11))
+
+    def test_wire_loads_come_from_the_core(self):
+        lines = tdc.wire_loads({"fb", "p3"})
+        self.assertEqual(len(lines), 2)
+        self.assertTrue(all(line.startswith("cw_") for line in lines))
+        with self.assertRaises(tdc.BenchError):
+            tdc.wire_loads({"no_such_net"})
 
 
 if __name__ == "__main__":

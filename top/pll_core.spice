@@ -5,9 +5,9 @@
 + u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30
 + d0 d1 d2 d3 d4
 + b0 b1 b2 b3 b4
-+ i0 i1 i2 i3
++ i0 i1 i2 i3 i4
 + n0 n1 n2 n3 n4
-+ pfd_en force order fwd iro_run ring_en cnt_rst fc_gate fc_clear pd
++ pfd_en force order fwd iro_run ring_en cnt_rst fc_gate fc_clear fc_sel pd
 + q0 q1 q2 q3 q4 q5 q6 q7 q8
 + wf0 wf1 wf2 wf3 wf4 wf5 wf6 wf7
 + wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7
@@ -23,12 +23,12 @@ xoutbuf ringout clk_out vdd vss outbuf
 
 * proportional path
 xpfd ref_in fb pfd_en up upb dn dnb vdd vss pfd
-xcpump up upb dn dnb force i0 i1 i2 i3 ib_cp vctrl vdd vss cpump
+xcpump up upb dn dnb force i0 i1 i2 i3 i4 ib_cp vctrl vdd vss cpump
 
 * divider
 xprescaler ringout mc prescaled vdd vss prescaler
 xcounter prescaled n0 n1 n2 n3 n4 cnt_rst fb mid mc vdd vss counter
-xfreq_counter prescaled fc_gate fc_clear c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 vdd vss freq_counter
+xfreq_counter prescaled p0 fc_sel fc_gate fc_clear c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 vdd vss freq_counter
 
 * IRO-TDC
 xiro_ctrl ref_in mid order fwd iro_en iro_enb vdd vss iro_ctrl

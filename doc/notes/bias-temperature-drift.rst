@@ -1,17 +1,23 @@
 Bias: the ring drifts out of the DAC's reach with temperature
 =============================================================
 
-With band and code held at the typical 1.2 GHz preset, the ring runs 13 % slow at -40 C and 12 %
-fast at 125 C (17 % and 19 % at 600 MHz), while the DAC moves it by only 15 to 19 %. A loop
-calibrated cold hits the end of the DAC once warm: the drift bench (``benches/drift.py``) at
-typical needs DAC codes from -637 to 1691 to hold both targets at the other temperature and
-supply ends. The constant-gm current follows 1/(mu R^2) and rises from 15 uA at -40 C to 28 uA
-at 125 C. Note that ``res_xhigh_po`` shows no temperature coefficient in ngspice, because its body
-is a voltage-dependent expression and the model's tc1 (about -2.5e-3/K) is dropped.
+With band and code held at the typical 1.2 GHz preset, the first-cut ring ran 13 % slow at -40 C
+and 12 % fast at 125 C (17 % and 19 % at 600 MHz), while the DAC moves it by only 15 to 19 %. The
+DAC was fed from the constant-gm current, which follows 1/(mu R^2) and rose from 15 uA at -40 C to
+28 uA at 125 C. Its resistor was ``res_xhigh_po``, which shows no temperature coefficient in
+ngspice because its body is a voltage-dependent expression and the card's tc1 (about -2.5e-3/K) is
+dropped, so even that figure was optimistic.
 
-A candidate bias sums a quarter of a beta-multiplier current with three quarters of a
-threshold-referenced one (Vgs/R), both on ``res_high_po``, and moves by -4 % and +3.5 % over
-temperature. With the DAC floor lowered from 121 to 107 uA and its span widened to about a third,
-the range rows still hold, and the drift bench in sign-off at typical needs codes 411 to 659 only.
-Its first transistor lock run at typical (integral shift 5 for the larger DAC step) ended with a
-mean offset of 138 ps, so the candidate is not in the cells yet and the case stays open.
+Fed from an ideal 20 uA, the ring at band 16 and code 512 moves by only +0.2 % at -40 C and -1.5 %
+at 125 C, so the DAC wants a current that is nearly flat over temperature. The bias now adds a
+threshold reference to the beta multiplier: the Vgs of a wide device on 5 uA, forced across a
+``res_high_po`` resistor, gives a current that falls by 11 % from 27 to 125 C while the beta
+multiplier's rises by 29 %. Both resistors are ``res_high_po``, whose tc ngspice simulates.
+
+The DAC and pump outputs first took 3/8 of the beta multiplier and 5/8 of the threshold current.
+The drift bench at typical then showed that the sign of the drift depends on the band: at band 28
+the ring slowed by 3.7 % at 125 C and needed 180 codes more, while at band 9 it ran 3 % fast. We
+moved the mix to 3.5/8 and 4.5/8 (19.8, 20.7 and 22.1 uA at -40, 27 and 125 C, tt), which splits
+the two bands' drifts about evenly. The drift bench at typical (schematic) now needs at most 137
+codes from an accepted code and leaves 98 codes to the nearer DAC end. The IRO keeps the plain
+constant-gm output.

@@ -1,4 +1,5 @@
-// Decoder checks: tap and Johnson patterns, wraps, the wrap race, chop negation and validity
+// Decoder checks: tap and Johnson patterns, wraps, the wrap race, falling-edge capture and a
+// stopped IRO
 
 `timescale 1ps / 1ps
 
@@ -12,25 +13,22 @@ module tb_tdc_decode;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
-  logic order_pin = 1'b1;
-  logic run_pin = 1'b0;
+  logic capture = 1'b0;
+  logic valid = 1'b0;
   logic [8:0] q = '0;
   logic [7:0] wf = '0;
   logic [7:0] wb = '0;
-  logic signed [8:0] code;
-  logic valid;
+  logic signed [8:0] step;
 
   int errors = 0;
   int seed = 7;
   int checked = 0;
 
-  // Per period: intended code, order and run seen by the IRO, and a stale count to inject
+  // Per period: intended step, whether the IRO ran, and a stale count to inject
   int intended[PERIODS];
-  logic applied_order[PERIODS];
   logic applied_run[PERIODS];
   int stale_forward[PERIODS];
   int stale_backward[PERIODS];
-  int order_plan[PERIODS];
   int run_plan[PERIODS];
 
   iro_model iro;
@@ -40,13 +38,12 @@ module tb_tdc_decode;
   tdc_decode dut (
     .clk(clk),
     .rst_n(rst_n),
-    .order_pin(order_pin),
-    .run_pin(run_pin),
+    .capture(capture),
+    .valid(valid),
     .q(q),
     .wf(wf),
     .wb(wb),
-    .code(code),
-    .valid(valid)
+    .step(step)
   );
 
   always #(PERIOD / 2) clk = !clk;
@@ -81,7 +78,6 @@ module tb_tdc_decode;
       intended[k] = 0;
       stale_forward[k] = 0;
       stale_backward[k] = 0;
-      order_plan[k] = 1;
       run_plan[k] = (k >= 3);
     end
 
@@ -89,7 +85,7 @@ module tb_tdc_decode;
     for (k = 10; k < 30; k++) intended[k] = 3;
     for (k = 30; k < 60; k++) intended[k] = -4;
 
-    // Largest codes either way
+    // Largest steps either way
     for (k = 60; k < 68; k++) intended[k] = (k % 3 == 0) ? -144 : 143;
     intended[68] = 100;
     intended[69] = -77;
@@ -104,9 +100,8 @@ module tb_tdc_decode;
     stale_backward[105] = 1;
     stale_backward[112] = 1;
 
-    // Chopped order with steady and random codes
+    // Steady and random steps, keeping clear of jumps that read as the race
     for (k = 130; k < 330; k++) begin
-      order_plan[k] = ((k / 7) % 2 == 0);
       intended[k] = (k < 200) ? 5 : $random(seed) % 81;
       if ((intended[k - 1] <= 4) && (intended[k - 1] >= -4)
           && ((intended[k] >= 14 && intended[k] <= 22) || (intended[k] <= -14 && intended[k] >= -22)))
@@ -118,6 +113,8 @@ module tb_tdc_decode;
     for (k = 344; k < PERIODS; k++) intended[k] = 2;
   endtask
 
+  // The TDC outputs change 1 ps after each rising edge and are unknown from 15 ns after it,
+  // so only a capture near the falling edge reads them
   initial begin
     check_patterns();
     plan();
@@ -131,66 +128,57 @@ module tb_tdc_decode;
 
     for (int e = 0; e < PERIODS; e++) begin
       @(posedge clk);
-
-      // Pins seen at this edge
-      applied_order[e] = order_pin;
-      applied_run[e] = run_pin;
+      applied_run[e] = capture;
 
       // Motion of the period that ended at this edge, then the new sample
-      #100;
-      if (e > 0 && applied_run[e])
-        iro.move(applied_order[e - 1] ? intended[e - 1] : -intended[e - 1]);
+      #1;
+      if (e > 0 && applied_run[e - 1]) iro.move(intended[e - 1]);
       q = iro.q();
       wf = iro.wf(stale_forward[e]);
       wb = iro.wb(stale_backward[e]);
-      run_pin = run_plan[e];
 
-      // The code now shown belongs to the period from edge e-2 to e-1
+      // The step now shown belongs to the period from edge e-2 to e-1
       #1000;
-      if (e >= 3) begin
-        logic expect_valid;
-        expect_valid = applied_run[e - 1] && applied_run[e - 2];
-        if (valid !== expect_valid)
-          fail($sformatf("edge %0d valid %b, expected %b", e, valid, expect_valid));
-        else if (valid) begin
-          checked++;
-          if (code !== 9'(intended[e - 2]))
-            fail($sformatf("edge %0d code %0d, expected %0d", e, code, intended[e - 2]));
-        end
+      if (e >= 3 && applied_run[e - 1] && applied_run[e - 2] && applied_run[e - 3]) begin
+        checked++;
+        if (step !== 9'(intended[e - 2]))
+          fail($sformatf("edge %0d step %0d, expected %0d", e, step, intended[e - 2]));
       end
 
-      #(PERIOD / 2 - 1100);
-      order_pin = order_plan[e];
+      #(PERIOD / 2 - 1001 - 500);
+      capture = run_plan[e];
+      valid = (e >= 1) && applied_run[e] && applied_run[e - 1];
+      #(PERIOD / 4 + 500);
+      q = 'x;
+      wf = 'x;
+      wb = 'x;
     end
 
-    // Jumps of 18 + 1 after small codes read as the race. A run of them is repaid by the next
-    // code, and a lone one loses 18 LSB once.
+    // Jumps of 18 + 1 after small steps read as the race. A run of them is repaid by the next
+    // step, and a lone one loses 18 LSB once.
     rst_n = 1'b0;
     #PERIOD rst_n = 1'b1;
-    run_pin = 1'b1;
-    order_pin = 1'b1;
+    capture = 1'b1;
+    valid = 1'b1;
     begin
       steps = '{1, 1, 19, 19, 19, 19, 1, 1, 20, 1, 1};
       expected = '{1, 1, 1, 37, 19, 19, 1, 1, 2, 1, 1};
       for (int e = 0; e < 14; e++) begin
         @(posedge clk);
-        #100;
+        #1;
         if (e >= 1 && e <= 11) iro.move(steps[e - 1]);
         q = iro.q();
         wf = iro.wf();
         wb = iro.wb();
         #1000;
-        if (e >= 2 && e <= 12) begin
-          if (!valid) fail($sformatf("jump test edge %0d not valid", e));
-          else if (code !== 9'(expected[e - 2]))
-            fail($sformatf("jump test code %0d is %0d, expected %0d", e - 2, code, expected[e - 2]));
-        end
+        if (e >= 2 && e <= 12 && step !== 9'(expected[e - 2]))
+          fail($sformatf("jump test step %0d is %0d, expected %0d", e - 2, step, expected[e - 2]));
       end
     end
 
-    if (checked < 300) fail($sformatf("only %0d codes checked", checked));
+    if (checked < 300) fail($sformatf("only %0d steps checked", checked));
     if (errors > 0) $fatal(1, "tb_tdc_decode: %0d errors", errors);
-    $display("PASS tb_tdc_decode (%0d codes)", checked);
+    $display("PASS tb_tdc_decode (%0d steps)", checked);
     $finish;
   end
 

@@ -1,0 +1,30 @@
+Loop bench: the ring runs slow in the core
+==========================================
+
+The ring's own run near 1.2 GHz (``fit.ring_code_near``) and the same band and code in the whole
+core, with the PFD held in reset, disagree by more than the loop can pull in during its judged
+window. At typical, schematic, the ``loop`` bench read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Band, code
+     - Ring run alone
+     - Whole core
+     - Handed-over code
+   * - before the ring change
+     - 28, 584
+     - -20 ppm
+     - -1,354 ppm
+     - 593.5
+   * - after the ring change
+     - 28, 472
+     - +95 ppm
+     - -3,365 ppm
+     - 484.2
+
+The cause has not been traced. Every loop run now starts from the hand-over's code in the core,
+plus the code offset that the model's settling run shows between its settled code and the code
+for N fref with no pump current. A loop started from the ring run's code would spend its judged
+window pulling in that error through the integral path, as the earlier lock runs did at slow.

@@ -1,0 +1,127 @@
+// Lock detector checks: sums over whole sequences with a direction mismatch, the threshold's
+// scaling with the hold, incomplete sequences, and loss after four codes in a row
+
+`timescale 1ps / 1ps
+
+module tb_lock;
+
+  localparam int PERIOD = 20000;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic signed [8:0] step = '0;
+  logic usable = 1'b0;
+  logic sign = 1'b1;
+  logic sequence_end = 1'b0;
+  logic releasing = 1'b0;
+  logic active = 1'b1;
+  logic clear = 1'b0;
+  logic [5:0] hold = 6'd16;
+  logic [7:0] lock_threshold = 8'd16;
+  logic [7:0] loss_threshold = 8'd8;
+  wire lock;
+
+  int errors = 0;
+
+  comiro_lock dut (
+    .clk(clk), .rst_n(rst_n), .step(step), .usable(usable), .sign(sign),
+    .sequence_end(sequence_end), .releasing(releasing), .active(active), .clear(clear),
+    .hold(hold), .lock_threshold(lock_threshold), .loss_threshold(loss_threshold), .lock(lock)
+  );
+
+  always #(PERIOD / 2) clk = !clk;
+
+  task automatic fail(input string what);
+    errors++;
+    $display("FAIL tb_lock: %s", what);
+  endtask
+
+  // A sequence whose decoded codes are x + o in the first run and x - o in the second, with x
+  // given in sixteenths of an LSB as a pattern of whole codes, and one period dropped if asked
+  task automatic sequence_of(input int x16, input int o, input int dropped);
+    int k, total;
+    total = 0;
+    for (int run = 0; run < 2; run++)
+      for (k = 0; k < hold; k++) begin
+        int code, index;
+        @(negedge clk);
+        index = run * hold + k;
+        code = (((index + 1) * x16) / 16) - ((index * x16) / 16);
+        code += (run == 0) ? o : -o;
+        sign = (run == 0);
+        usable = (k != 0) && (index != dropped);
+        step = sign ? 9'(code) : 9'(-code);
+        sequence_end = (run == 1) && (k == hold - 1);
+      end
+    @(negedge clk);
+    usable = 1'b0;
+    sequence_end = 1'b0;
+  endtask
+
+  task automatic restart();
+    @(negedge clk);
+    active = 1'b0;
+    @(negedge clk);
+    active = 1'b1;
+  endtask
+
+  initial begin
+    repeat (2) @(posedge clk);
+    #(PERIOD / 4) rst_n = 1'b1;
+
+    // 1.5 % mismatch: single codes near 3 LSB, sums near zero
+    sequence_of(0, 3, -1);
+    if (!lock) fail("no lock on a sequence of +3 and -3 codes");
+
+    // Mean of 0.9 LSB locks and 1.1 LSB does not, at holds of 16 and 4
+    for (int h = 4; h <= 16; h += 12) begin
+      hold = 6'(h);
+      restart();
+      sequence_of(15, 2, -1);
+      if (!lock) fail($sformatf("no lock at a mean of 0.94 LSB, hold %0d", h));
+      restart();
+      sequence_of(18, 2, -1);
+      if (lock) fail($sformatf("lock at a mean of 1.1 LSB, hold %0d", h));
+    end
+
+    // A sequence with a missing code is not whole
+    hold = 6'd16;
+    restart();
+    sequence_of(0, 0, 7);
+    if (lock) fail("lock on an incomplete sequence");
+    sequence_of(0, 0, -1);
+    if (!lock) fail("no lock on the next whole sequence");
+
+    // Three codes above the loss threshold keep lock, the fourth drops it; the threshold
+    // itself is not above
+    for (int count = 3; count <= 4; count++) begin
+      restart();
+      sequence_of(0, 0, -1);
+      @(negedge clk);
+      sign = 1'b1;
+      usable = 1'b1;
+      step = 9'sd8;
+      @(negedge clk);
+      step = -9'sd9;
+      repeat (count) @(negedge clk);
+      usable = 1'b0;
+      @(negedge clk);
+      if (lock != (count == 3))
+        fail($sformatf("lock %0d after %0d codes above the loss threshold", lock, count));
+    end
+
+    // Clear and inactive drop lock
+    restart();
+    sequence_of(0, 0, -1);
+    @(negedge clk);
+    clear = 1'b1;
+    @(negedge clk);
+    clear = 1'b0;
+    if (lock) fail("lock kept through a clear");
+
+    if (errors > 0) $fatal(1, "tb_lock: %0d errors", errors);
+    $display("PASS tb_lock");
+    $finish;
+  end
+
+endmodule

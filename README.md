@@ -1,65 +1,83 @@
 # comiro
 
 comiro is a hybrid clock-multiplying PLL for the clock generator of a system on chip, on SKY130
-at 1.8 V. It multiplies a 50 MHz reference by an even N from 12 to 24, giving 0.6 to 1.2 GHz.
-The proportional path is analog: a PFD and a current-steering charge pump drive a resistor on the
-control node of a three-stage current-starved ring, so every pump pulse is a frequency kick and
-a phase correction. The integral path is digital: an inverted-ring-oscillator (IRO) TDC measures
-the time from the reference edge to the divider's mid-count edge, and the logic accumulates its
-code into the current DAC that sets the ring's frequency. There is no loop-filter capacitor.
+at 1.8 V. It multiplies a 50 MHz reference by an even N from 12 to 24, giving 0.6 to 1.2 GHz at
+a loop bandwidth near 2 MHz. The proportional path is analog: a PFD and a current-steering charge
+pump drive a resistor on the control node of a three-stage current-starved ring, so every pump
+pulse is a frequency kick and a phase correction. The integral path is digital: an
+inverted-ring-oscillator (IRO) TDC measures the time from the reference edge to the divider's
+mid-count edge, and the logic accumulates its code into the current DAC that sets the ring's
+frequency. There is no loop-filter capacitor. The logic also searches the band, calibrates the
+loop gains at start-up, detects lock and holds every code through standby.
 
 ```
  ref_in ─┬──────────► pfd (en) ──► cpump ──┐ Icp                     ┌─────────► outbuf ──► clk_out (0.5 pF)
          │              ▲ fb               ▼                          │
          │              │      bias ─► idac ─► Md ─R─► vctrl ─► ring (3 stages, 32 bands) ─┬─► prescaler 2/3 ─► counter ─┬─ fb
          │              └──────────────────────────────────────────────────────────────────│───────────────────────────┤ mid
-         └──► iro_ctrl (order) ◄────────────────────────────────────────────────────────────│───────────────────────────┘
-                 │ en, enb                                                                 └─► freq_counter
+         └──► iro_ctrl (chop) ◄─────────────────────────────────────────────────────────────│───────────────────────────┘
+                 │ en, enb                                                                 └─► freq_counter (ring or IRO)
                  ▼
-                iro ─► sampler + wrap_counter ─► comiro_ctrl (SystemVerilog, on ref) ─► DAC, band, Icp, N, order, pfd_en
+                iro ─► sampler + wrap_counter ─► comiro_ctrl (SystemVerilog, on ref) ─► DAC, band, Icp, N, chop, pfd_en
 ```
 
 ## Results
 
-Every figure below is from ngspice on the kit's transistors, simulated from the hand-written
-netlists with estimated wire loads ("schematic"). None comes from the loop model or an extracted
-layout yet. The lock runs are `signoff sim signoff/comiro.toml loop` at each corner, and the
-range runs `signoff sim signoff/comiro.toml ring`; `signoff run` in CI repeats both.
+Every figure names its run and its source. "Schematic" is ngspice on the kit's transistors from
+the hand-written netlists with estimated wire loads; "model" is the C++ loop model around the
+Verilated logic, fitted at that corner by transistor benches of the same netlists. Nothing comes
+from an extracted layout yet. The runs are single benches of `signoff/comiro.toml`
+(`signoff sim signoff/comiro.toml BENCH --corner C`), which `signoff run` in CI repeats.
 
 | Row (specification limit) | Typical | Slow | Fast | Run, source |
 |---|---|---|---|---|
-| Lowest frequency (at most 600 MHz) | 459 MHz | 400 MHz | 566 MHz | ring bench, transistors |
-| Highest frequency (at least 1.2 GHz) | 1473 MHz | 1273 MHz | 1755 MHz | ring bench, transistors |
-| Least band overlap (at least 20 %) | 67.7 % | 61.7 % | 70.5 % | ring bench, transistors |
-| Lock, frequency error (at most 100 ppm) | 60 ppm | 18 ppm | 154 ppm, missed | loop bench, transistors |
-| Lock, mean phase error (at most 80 ps) | 41 ps | 192 ps, missed | 75 ps | loop bench, transistors |
-| Power at 1.2 GHz (at most 40 mW, typical) | 8.3 mW | | | loop bench, transistors, logic excluded |
-| Reference spur (at most -32 dBc, slow, extracted IRO) | | -24.2 dBc, missed | | loop bench, transistors, IRO not extracted |
-| IRO-TDC LSB | 27.6 ps | | | tdc bench thesis-mode sweep, transistors |
+| Lowest frequency (at most 600 MHz) | 400.7 MHz | 312.6 MHz | 535.2 MHz | ring bench, schematic |
+| Highest frequency (at least 1.2 GHz) | 1616 MHz | 1289 MHz | 2043 MHz | ring bench, schematic |
+| Least band overlap (at least 20 %) | 81.0 % | 78.7 % | 83.3 % | ring bench, schematic |
+| Cold lock, worst N (at most 10 us) | 8.17 us | 8.27 us | 8.31 us | model bench, model |
+| Relock from standby (at most 1.5 us, stretch 0.8) | 0.77 us | 0.77 us | 0.79 us | model bench, model |
+| Bandwidth over N (1.5 to 3 MHz) | 1.935 to 2.181 MHz | 1.936 to 2.238 MHz | 1.918 to 2.144 MHz | model bench, model |
+| Peaking (at most 2 dB) | 0.90 dB | 0.94 dB | 0.99 dB | model bench, model |
+| Lock, frequency and phase error (100 ppm, 80 ps) | 76 ppm, 47 ps on a window still drifting 1.0 ps a cycle, so not judged | not run | not run | loop bench, schematic |
+| Model agreement after a 100 ps step (at most 20 %) | 9.8 % (fitted Kp 15 % apart), same moving window | not run | not run | loop bench, schematic and model |
+| Power at 1.2 GHz (at most 40 mW, typical) | 8.8 mW | | | loop bench, schematic, logic excluded |
+| Static phase error, 20 samples (at most 80 ps) | missed: the integer codes' zero is off by 50 to 1274 ps in 6 samples (IRO's own zero within 24.7 ps) | | | tdc bench, schematic |
+| Reference spur (at most -32 dBc, slow, extracted IRO) | -37.3 dBc on the schematic | | | loop bench; waits for the extracted IRO |
+| Jitter (at most 15 ps, slow) | not estimated | | | the noise bench is not built |
 
-The lock runs start from preset band and code with a 1 ns phase error and run 40 compared
-cycles with chop off; the rows are judged over the last 20. They take 51, 46 and 55 minutes of
-CPU at typical, slow and fast. Cold lock, relock, bandwidth, peaking, jitter, static phase error
-under mismatch and the model's agreement wait for the loop model, the noise bench and the tdc
-bench's mismatch run, and stand in `signoff/pending` with every other open item. The datasheet
-(`doc/datasheet.rst`) has the details, and `doc/lock_typical.png` shows the typical lock run.
+The lock figures come from the loop bench's first run in its present form, at typical with the
+pump and bias one revision earlier than the committed cells. The loop bench withholds lock
+figures from a window whose phase still drifts more than 0.4 ps a cycle, so the lock rows stand in
+`signoff/pending` until a settled window. The model's 10 us cold lock takes 0.01 s of CPU, against
+about 60 CPU-seconds for each 20 ns reference cycle of the transistor loop. The datasheet
+(`doc/datasheet.rst`) has every figure with its run, the CPU time of each bench and the runs
+outside CI; `doc/model_cold_lock.png` shows a cold lock of the model at typical and
+`doc/tuning_curves.png` the ring's tuning curves at the three corners.
+
+![ring tuning curves](doc/tuning_curves.png)
 
 ## Using it
 
 Every analog block is a hand-written SPICE subcircuit in `cells/`, wired by `top/pll_core.spice`;
-the logic is in `rtl/`, the benches in `benches/`. The block contract is `doc/blocks.rst`, the
-loop gains are derived in `doc/loop_gains.rst`, and the design review and its coverage are in
+the logic is in `rtl/`, the C++ loop model in `model/`, and the benches in `benches/`. The block
+contract is `doc/blocks.rst`, the logic and its registers `doc/logic.rst`, the model
+`doc/model.rst`, and the design review with the test that covers each finding
 `doc/design_review.rst`.
 
 Two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make loop` | the transistor lock run at the typical corner (`signoff sim signoff/comiro.toml loop --corner typical`) and its plot, `doc/lock_typical.png` |
-| `make test` | the tests of the measurement scripts and the logic's unit and reset tests in Icarus |
+| `make lock` | builds the loop model with the Verilated logic and runs a cold lock at typical from reset (band search, calibration and lock at N = 24, a few seconds), plotted to `doc/model_cold_lock.png` |
+| `make test` | the tests of the measurement scripts, the logic's unit and reset tests in Icarus, and the model's own tests |
+
+Longer runs are make targets beside them: `make loop` (the transistor lock run at typical and its
+plot), `make acquisition` (the transistor loop from a 1 ns phase error until settled, hours),
+`make tuning`, `make crossings`, `make idac-mismatch`, `make cpump-mismatch` and `make model-params`
+(the committed typical fit of the model, made again from the cells).
 
 CI (`.ci/run`) installs what it uses, runs `make test`, then `signoff run signoff/comiro.toml`
-whole, and prints `signoff/pending`.
+whole, prints the CPU time of each bench and corner, and prints `signoff/pending`.
 
 ## Tools
 
@@ -69,5 +87,6 @@ limits in `signoff/comiro.limits.toml`. Only a run whose last line reads SIGNOFF
 off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`,
 which names every row not yet met and every part of the specification not yet built.
 
-Besides it: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Python 3 with NumPy (and matplotlib
-for the plot), and the SKY130 kit under `$PDK_ROOT`.
+Besides it: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Verilator and g++ for the model,
+Yosys for the logic's synthesis check, Python 3 with NumPy and matplotlib, and the SKY130 kit
+under `$PDK_ROOT`.
