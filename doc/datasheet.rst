@@ -396,8 +396,10 @@ masked swap, and both orders, from a clean 1.2 GHz clock through two kit inverte
 Over the 20 mismatch samples the IRO's own zero lies within 24.7 ps (seed 11), with a mean of
 2.6 ps and a standard deviation of 12 ps, and the direction mismatch reaches 4.6 %. The zero from
 the integer codes, which is what the logic integrates and what ``tdc.phase_error_ps`` reports, is
-off by 50 to 1274 ps in 6 of the 20 samples, because the wrap counter miscounts a turn in some
-periods (the design note on the wrap counter's turns). Each sample costs 188 to 302 CPU-s.
+off by 50 to 1274 ps in 6 of the 20 samples of that run, because the wrap counter miscounts a turn
+in some periods (the design note on the wrap counter's turns). In the CI run of the committed
+cells it lies between 2.3 and 60.2 ps in 19 samples and reads 539.6 ps in sample 2, so the row is
+missed. Each sample costs 188 to 302 CPU-s.
 
 The controller's reference-to-enable and mid-to-enable delays now match within 6 ps at typical
 (435 and 429 to 431 ps rising), 9 ps at slow and 7 ps at fast, against 585 and 453 to 639 ps in
@@ -458,98 +460,120 @@ or set, and no latch (``make synth-logic``, Yosys); it has not been through the 
 Lock at 1.2 GHz
 ---------------
 
-Run: ``signoff sim signoff/comiro.toml loop --corner typical``, every block on transistors and the
-logic in Icarus through d_cosim, N = 24, chopped with the loop's hold of 16, schematic. The bench
-fits the blocks and runs the model's settling run from the preset codes with a 1 ns phase error,
-hands the code over from a transistor run of the whole core near 1.2 GHz, then runs the
-transistor loop from the model's settled state: 20 compared cycles in lock, a 100 ps reference
-step, and 10 more cycles compared with the model's response to the same step. This run used the
-bias and pump one revision before the committed cells; slow and fast have not completed in this
-form.
+Run: the loop bench in ``signoff run signoff/comiro.toml`` (the CI run of the committed cells),
+every block on transistors and the logic in Icarus through d_cosim, N = 24, chopped with the
+loop's hold of 16, schematic. The bench fits the blocks and runs the model's settling run from the
+preset codes with a 1 ns phase error, hands the code over from a transistor run of the whole core
+near 1.2 GHz, then runs the transistor loop from the model's settled state: 20 compared cycles in
+lock, a 100 ps reference step, and 10 more cycles compared with the model's response to the same
+step. Lock and step figures are withheld (printed as ``unsettled_*``) while the phase drifts more
+than 0.4 ps a cycle over the 20 judged cycles.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Typical
+     - Slow
      - Limit
    * - Preset band and code (ring run), frequency there
-     - 28, 472, +95 ppm
+     - 28, 454, +171 ppm
+     - 31, 669, +382 ppm
      -
    * - Whole core at the preset code (hand-over)
-     - -3365 ppm, code moved to 484.2
+     - -2717 ppm, code moved to 463.6
+     - -6229 ppm, code moved to 695.6
      -
    * - Phase drift over the 20 judged cycles
-     - 1.0 ps a cycle
+     - 3.2 ps a cycle
+     - 13.6 ps a cycle
      - 0.4 (project row lock_drift)
-   * - Frequency error, 20 cycles (not judged: the window moves)
-     - 76 ppm
+   * - Frequency error, 20 cycles (withheld)
+     - 117 ppm
+     - 563 ppm
      - 100 ppm
-   * - Mean phase error, 20 cycles (not judged: the window moves)
-     - 47 ps
+   * - Mean phase error, 20 cycles (withheld)
+     - 7.6 ps
+     - 150 ps
      - 80 ps
    * - Output cycles per reference cycle
      - 24 in every cycle
+     - 24 in every cycle
      - 24
-   * - DAC code over the window
-     - 481 to 483
-     -
    * - Supply power, 0.5 pF load, logic excluded
-     - 8.8 mW
-     - 40 mW
+     - 8.87 mW
+     - 7.68 mW
+     - 40 mW at typical
    * - Spur (schematic IRO) and the chop's fref/2 line
-     - -37.3 dBc, -53.3 dBc
+     - -41.0 dBc, -43.3 dBc
+     - -26.7 dBc, -30.3 dBc
      - -32 dBc at slow, extracted IRO
-   * - Step response against the model, rms over 10 cycles (not judged)
-     - 9.8 %
+   * - Proportional gain fitted to the step, transistors and model (withheld)
+     - 0.10, 0.35
+     - 0.03, 0.30
+     - 20 % apart (project row model_kp)
+   * - Step response against the model, rms over 10 cycles (withheld)
+     - 46 %
+     - 54 %
      - 20 %
-   * - Proportional gain fitted to the step, transistors and model
-     - 0.300, 0.352 (15 % apart)
-     - 20 % (project row model_kp)
    * - CPU of the bench
-     - 4588 s (504 fits and model, 602 hand-over, about 3480 the 30-cycle transient)
+     - 4426 s
+     - 4018 s
      -
 
-The phase error held about -50 ps for 13 cycles and then moved to -33 ps as the DAC stepped from
-483 to 481: the transistor loop settles about 65 ps from where the model does, and the whole core
-runs 1,350 to 3,400 ppm slower than the ring alone at the same code. Neither cause is traced yet.
-``doc/lock_typical.png`` shows the 20 cycles. The transistor acquisition from a 1 ns phase error
-until settled (``make acquisition``) has not been run.
+Neither window had settled, so no lock row is judged and all of them stand in the pending list.
+The whole core runs 2,700 to 6,200 ppm slower than the ring alone at the same code, so the
+hand-over moves the code and the transistor loop then walks away from the model's settled state;
+its response to the step is far weaker than the model's (fitted Kp 0.10 against 0.35 at typical).
+An earlier run of the same bench at typical, with the bias and pump one revision older, held
+76 ppm and 47 ps on a window drifting 1.0 ps a cycle, with a fitted Kp of 0.30 against 0.35.
+``doc/lock_typical.png`` shows that earlier run's 20 cycles. At fast the same CI run drifted
+1.75 ps a cycle (173 ppm and 10.8 ps withheld), drew 10.7 mW, and followed the model's step
+response within 7.9 % (fitted Kp 0.29 against 0.34), in 5497 CPU-s. The transistor acquisition from a 1 ns phase error until settled
+(``make acquisition``) has not been run.
 
 CPU time of the benches
 -----------------------
 
-Figures per corner from the runs above, on a machine loaded with other runs (about 8 processes
-on 8 cores), which roughly doubles the transient's time against an idle one.
+From the CI run of the committed cells (``benches/cpu_table.py`` on its output), 8 cores shared by
+every run.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - CPU a run
-     - Runs in CI
-   * - ring (with its two temperature conditions)
-     - 2.5 to 6.5 min
+     - Runs
+     - CPU in all
+   * - ring (each corner and its two temperature conditions)
+     - 2.5 to 7.5 min
      - 9
+     - 36 min
    * - drift
-     - 3.5 to 7 min
+     - 3.1 to 5.8 min
      - 3
+     - 14 min
    * - tdc
-     - 3 to 5 min a sample, 5 to 23 min a plain corner
+     - 3.4 to 4.0 min a sample, 4.6 to 21.9 min a corner
      - 20 samples and 3 corners
+     - 124 min
    * - model
-     - 5.5 to 8 min
-     - 3, and 3 for the pump fault
+     - 6.6 to 7.9 min
+     - 3
+     - 21 min
    * - drifted
-     - 10 min
+     - 10.0 to 13.2 min
      - 3
+     - 36 min
    * - loop
-     - 76 min at typical
+     - 67.0 (slow), 73.8 (typical), 91.6 (fast) min
      - 3
+     - 232 min
    * - logic
      - 0.6 min
-     - 1, and 1 for the logic fault
+     - 1
+     - 0.6 min
 
-A whole sign-off run therefore needs about 500 CPU-minutes, well over the 200 the project allows,
-and the loop bench's 76 minutes a corner are over its 30. The CI log prints the CPU time of every
-bench run.
+The benches took 462 CPU-minutes and the whole CI run 103 minutes, both well over the project's
+200 CPU-minutes and 60 minutes, and the loop bench's 67 to 92 minutes a corner are over its 30.
+The two planted faults added 328 s of wall time.

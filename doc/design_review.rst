@@ -146,7 +146,7 @@ Findings on the first transistor loop
      - The lock rows were met on a window that was still moving.
      - The loop bench runs the model's settling run, hands over, judges 20 cycles with a drift
        figure, and withholds lock figures while the drift exceeds 0.4 ps a cycle.
-     - loop bench (project row lock_drift). At typical the window still drifted 1.0 ps a cycle,
+     - loop bench (project row lock_drift). In the CI run the window still drifted 3.2 ps a cycle at typical and 13.6 at slow,
        so the lock rows are in the pending list; the long acquisition is not yet run.
    * - L7
      - major

@@ -28,3 +28,11 @@ The cause has not been traced. Every loop run now starts from the hand-over's co
 plus the code offset that the model's settling run shows between its settled code and the code
 for N fref with no pump current. A loop started from the ring run's code would spend its judged
 window pulling in that error through the integral path, as the earlier lock runs did at slow.
+
+In the CI run of the committed cells the gap grew to -2,717 ppm at typical and -6,229 ppm at
+slow, and even from the handed-over code the judged windows drifted 3.2 and 13.6 ps a cycle. The
+step responses there were far weaker than the model's (fitted Kp 0.10 and 0.03 against 0.35 and
+0.30), so the whole core's ring and pump do not behave as the block fits say. Likely suspects are
+the supply and bias coupling of the core's other blocks into vctrl and the DAC current, which the
+ring run alone does not see; a run of the core with the IRO and divider stopped would separate
+them. Until then the loop bench withholds its lock figures.

@@ -38,17 +38,16 @@ from an extracted layout yet. The runs are single benches of `signoff/comiro.tom
 | Relock from standby (at most 1.5 us, stretch 0.8) | 0.77 us | 0.77 us | 0.79 us | model bench, model |
 | Bandwidth over N (1.5 to 3 MHz) | 1.935 to 2.181 MHz | 1.936 to 2.238 MHz | 1.918 to 2.144 MHz | model bench, model |
 | Peaking (at most 2 dB) | 0.90 dB | 0.94 dB | 0.99 dB | model bench, model |
-| Lock, frequency and phase error (100 ppm, 80 ps) | 76 ppm, 47 ps on a window still drifting 1.0 ps a cycle, so not judged | not run | not run | loop bench, schematic |
-| Model agreement after a 100 ps step (at most 20 %) | 9.8 % (fitted Kp 15 % apart), same moving window | not run | not run | loop bench, schematic and model |
-| Power at 1.2 GHz (at most 40 mW, typical) | 8.8 mW | | | loop bench, schematic, logic excluded |
-| Static phase error, 20 samples (at most 80 ps) | missed: the integer codes' zero is off by 50 to 1274 ps in 6 samples (IRO's own zero within 24.7 ps) | | | tdc bench, schematic |
-| Reference spur (at most -32 dBc, slow, extracted IRO) | -37.3 dBc on the schematic | | | loop bench; waits for the extracted IRO |
+| Lock, frequency and phase error (100 ppm, 80 ps) | withheld: the window drifted 3.2 ps a cycle (117 ppm, 7.6 ps) | withheld: 13.6 ps a cycle (563 ppm, 150 ps) | withheld: 1.75 ps a cycle (173 ppm, 10.8 ps) | loop bench in CI, schematic |
+| Model agreement after a 100 ps step (at most 20 %) | withheld: 46 % (fitted Kp 0.10 against 0.35) | withheld: 54 % | withheld: 7.9 % (Kp 0.29 against 0.34) | loop bench in CI, schematic and model |
+| Power at 1.2 GHz (at most 40 mW, typical) | 8.87 mW | | | loop bench in CI, schematic, logic excluded |
+| Static phase error, 20 samples (at most 80 ps) | missed: 539.6 ps in 1 of 20 samples, the others within 60.2 ps (wrap counter miscount) | | | tdc bench, schematic |
+| Reference spur (at most -32 dBc, slow, extracted IRO) | | -26.7 dBc on the schematic, unsettled window | | loop bench; waits for the extracted IRO |
 | Jitter (at most 15 ps, slow) | not estimated | | | the noise bench is not built |
 
-The lock figures come from the loop bench's first run in its present form, at typical with the
-pump and bias one revision earlier than the committed cells. The loop bench withholds lock
-figures from a window whose phase still drifts more than 0.4 ps a cycle, so the lock rows stand in
-`signoff/pending` until a settled window. The model's 10 us cold lock takes 0.01 s of CPU, against
+The lock figures come from the loop bench in the CI run of the committed cells. The bench
+withholds lock and step figures from a window whose phase still drifts more than 0.4 ps a cycle,
+and no corner's window had settled, so the lock rows stand in `signoff/pending`. The model's 10 us cold lock takes 0.01 s of CPU, against
 about 60 CPU-seconds for each 20 ns reference cycle of the transistor loop. The datasheet
 (`doc/datasheet.rst`) has every figure with its run, the CPU time of each bench and the runs
 outside CI; `doc/model_cold_lock.png` shows a cold lock of the model at typical and
