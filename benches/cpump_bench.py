@@ -142,8 +142,13 @@ def header(conditions, cells, seed=None):
 def bench_setup(corner_name, cells, seed=None):
     """(header text, vdd) from --corner, or from signoff when no corner is named."""
     if corner_name:
-        conditions = setting(corner_name)
-        return header(conditions, cells, seed), conditions["vdd"]
+        head, conditions = spice.corner_header(corner_name, seed)
+        for cell in cells:
+            path = ROOT / "cells" / f"{cell}.spice"
+            if not path.is_file():
+                raise BenchError(f"missing cell {path}")
+            head += f".include {path}\n"
+        return head, conditions["vdd"]
     if seed is not None:
         raise BenchError("a mismatch seed needs a named corner; under signoff the sample is its own")
     if "SIGNOFF_VDD" not in os.environ:

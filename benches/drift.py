@@ -169,26 +169,8 @@ def sentinel_ratio(temp, reference):
 
 def corner_files(corner, cells, workdir):
     """Header and netlist of CORNER for runs outside signoff, written into WORKDIR."""
-    process, passives, temp, vdd = CORNERS[corner]
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-    lines = [f"* {corner}"]
-    lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
-    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
-    lines += [f".include {kit}/continuous/parameters_{part}.spice"
-              for part in (f"fet_{process}", f"res_{passives}", f"cap_{passives}")]
-    lines += [f".include {kit}/continuous/models_{part}.spice" for part in MODELS]
-    rescap = RESCAP[passives]
-    lines += [f".include {kit}/corners/{process}.spice",
-              f".include {kit}/corners/{process}/specialized_cells.spice",
-              f".include {kit}/rescap/res_{rescap}__cap_{rescap}.spice",
-              f".include {kit}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
-              f".temp {temp}", f".param vdd={vdd}"]
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = workdir / "header.spice"
-    header.write_text("\n".join(lines) + "\n")
-    netlist = workdir / "cells.spice"
-    netlist.write_text("".join((Path(cells) / f"{cell}.spice").read_text() for cell in CELLS))
-    return header, netlist, vdd, temp
+    header, netlist, conditions = spice.outside_signoff(corner, CELLS, workdir, folder=cells)
+    return header, netlist, conditions["vdd"], conditions["temp"]
 
 
 def own_temperature():

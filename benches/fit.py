@@ -877,37 +877,12 @@ def ring_code_near(target_hz, workdir, params=None, steps=50):
 
 CELLS = ("bias", "idac", "ring", "outbuf", "pfd", "cpump", "prescaler", "counter", "freq_counter",
          "iro_ctrl", "iro", "sampler", "wrap_counter")
-MODEL_FILES = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
 
 
 def outside_signoff(name, workdir):
-    """Header and cell netlist for corner NAME of the locked limits, for runs outside signoff."""
-    import tomllib
-    limits = tomllib.loads((spice.ROOT / "signoff" / "comiro.limits.toml").read_text())
-    found = [entry for entry in limits.get("corner", []) if entry.get("name") == name]
-    if not found:
-        raise FitError(f"no corner {name} in the limits")
-    entry = found[0]
-    process, res, cap = entry["process"], entry.get("res", "nom"), entry.get("cap", "nom")
-    rescap = "typical" if (res, cap) == ("nom", "nom") else res
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-    lines = [f"* {name}"]
-    lines += [f".param {key}=0" for key in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
-    lines += [f".param {key}=1" for key in ("corner_factor", "process_mc_factor", "mismatch_factor")]
-    lines += [f".include {kit}/continuous/parameters_{part}.spice"
-              for part in (f"fet_{process}", f"res_{res}", f"cap_{cap}")]
-    lines += [f".include {kit}/continuous/models_{part}.spice" for part in MODEL_FILES]
-    lines += [f".include {kit}/corners/{process}.spice",
-              f".include {kit}/corners/{process}/specialized_cells.spice",
-              f".include {kit}/rescap/res_{rescap}__cap_{rescap}.spice",
-              f".include {kit}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
-              f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = workdir / "header.spice"
-    header.write_text("\n".join(lines) + "\n")
-    netlist = workdir / "cells.spice"
-    netlist.write_text("".join((spice.ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
-    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD=str(entry["vdd"]),
+    """Header and cell netlist for corner NAME, for runs outside signoff."""
+    header, netlist, conditions = spice.outside_signoff(name, CELLS, workdir)
+    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD=str(conditions["vdd"]),
                       SIGNOFF_CORNER=name)
 
 

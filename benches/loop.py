@@ -35,6 +35,7 @@ T_RESET = 10e-9
 FIRST_EDGE = 12e-9
 PRESET_PERIOD = 2.5e-9  # reference period while the logic takes its preset writes
 RING_LEAD = 12e-9  # the ring runs this long before the counter restarts
+HOLD_RELEASE = 5e-9  # the deck's hold of the preset lines ends here, after the wrapper drives them
 
 # gains of the manual start, the nominal calibration result (doc/loop_gains.rst)
 ICP = 16
@@ -44,7 +45,9 @@ CHOP_HOLD = 16
 
 # run plan
 PHASE_ERROR = 1e-9  # start of the settling runs
-HANDOVER_CYCLES = 1  # reference cycles timed after the first feedback edge
+HANDOVER_START = 15e-9  # the hand-over times the ring from this long after the counter's restart, once it has settled
+HANDOVER_STOP = 1.5 * T_REF  # to this long after it, past the first feedback edge
+SETTLING_CYCLES = 4  # compared cycles ahead of the judged window, never judged
 LOCK_CYCLES = 20  # compared cycles in lock, all judged, and the step's baseline
 STEP = 100e-12  # reference moved this much earlier, so fb lags more
 STEP_CYCLES = 10  # compared after the step, closed by one more edge
@@ -93,7 +96,7 @@ def presets_for(band, dac, fraction, offset, int_hold=0, trace=0):
         "KI_MANTISSA": KI_MANTISSA, "KI_SHIFT": KI_SHIFT, "N": N,
         "CHOP": 1, "CHOP_HOLD": CHOP_HOLD, "ESTIMATOR": 1, "OFFSET": offset, "INT_HOLD": int_hold,
         "MANUAL": 1, "WRITE_CYCLE": 0, "BIAS_CYCLES": 1, "SETTLE_CYCLES": 2, "START_CYCLES": 2,
-        "TRACE": trace,
+        "HOLD_CODES": 1, "TRACE": trace,
     }
 
 
@@ -196,7 +199,7 @@ def reference_edges(ready, restart, count, shifts=()):
         if edge < ready:
             now += PRESET_PERIOD
         elif edge < restart:
-            now += RING_LEAD / (restart - ready)
+            now += max(PRESET_PERIOD, RING_LEAD / (restart - ready))
         else:
             now += T_REF
     edges = np.array(edges)
@@ -215,8 +218,19 @@ def reference_pwl(rises, vdd):
     return "pwl(" + " ".join(f"{t:.7e} {v:g}" for t, v in points) + ")"
 
 
-def deck(vvp, vdd, rises, t_stop, title, pfd_parked=False, saved=SAVED):
-    """The whole core, logic in d_cosim, from an operating point with the bias already up."""
+def preset_levels(band, dac):
+    """The DAC and band lines' levels at BAND and DAC, as the logic drives them."""
+    levels = {f"u{k}": int((dac >> 5) > k) for k in range(31)}
+    levels.update({f"d{k}": (dac >> k) & 1 for k in range(5)})
+    levels.update({f"b{k}": (band >> k) & 1 for k in range(5)})
+    return levels
+
+
+def deck(vvp, vdd, rises, t_stop, title, pfd_parked=False, saved=SAVED, held=None):
+    """The whole core, logic in d_cosim, from an operating point with the bias already up.
+
+    HELD maps DAC and band lines to the levels they take at the operating point.
+    """
     pins = {net: net for net in LOGIC_OUT}
     # The logic powers the bias down in reset and up after its preset writes, which would add
     # some 150 ns of start-up that this bench does not judge. The bias stays on from the
@@ -224,8 +238,9 @@ def deck(vvp, vdd, rises, t_stop, title, pfd_parked=False, saved=SAVED):
     pins["pd"] = "pd_logic"
     if pfd_parked:
         pins["pfd_en"] = "pfd_en_logic"
+    held = held or {}
     inputs = " ".join(f"d_{net}" for net in LOGIC_IN)
-    outputs = " ".join(f"l_{net}" for net in LOGIC_OUT)
+    outputs = " ".join(f"g_{net}" if net in held else f"l_{net}" for net in LOGIC_OUT)
     lines = [
         f"* {title}",
         spice.signoff_header().rstrip(),
@@ -254,8 +269,25 @@ def deck(vvp, vdd, rises, t_stop, title, pfd_parked=False, saved=SAVED):
         f".model logic d_cosim(simulation=\"ivlng\" sim_args=[\"{vvp.name}\"] delay=10p)",
         f"ain [{' '.join(LOGIC_IN)}] [{inputs}] to_digital",
         f"acosim [{inputs}] [{outputs}] null logic",
-        f"aout [{outputs}] [{' '.join(f'a_{net}' for net in LOGIC_OUT)}] to_analog",
+        f"aout [{' '.join(f'l_{net}' for net in LOGIC_OUT)}] [{' '.join(f'a_{net}' for net in LOGIC_OUT)}] to_analog",
     ]
+    if held:
+        # d_cosim drives nothing at the operating point, so its lines would start at code 0 and
+        # band 0 and step to the presets at time 0. A hold level, high at the operating point and
+        # low once the logic's wrapper drives the same presets, gives the lines their preset levels
+        # there instead.
+        lines += [
+            "",
+            "* preset codes at the operating point",
+            f"vhold hold_src 0 pwl(0 {vdd} {HOLD_RELEASE:.4e} {vdd} {HOLD_RELEASE + REF_EDGE:.4e} 0)",
+            f"ahold [hold_src] [d_hold] to_digital",
+            "ahold_n d_hold d_hold_n hold_not",
+            ".model hold_not d_inverter(rise_delay=1p fall_delay=1p)",
+            ".model hold_high d_or(rise_delay=1p fall_delay=1p)",
+            ".model hold_low d_and(rise_delay=1p fall_delay=1p)",
+        ]
+        lines += [f"ahold_{net} [g_{net} d_hold] l_{net} hold_high" if level
+                  else f"ahold_{net} [g_{net} d_hold_n] l_{net} hold_low" for net, level in held.items()]
     lines += [f"c_{net} {net} 0 {LOGIC_LOAD:g}" for net in LOGIC_IN]
     lines += [f"r_{net} a_{net} {pins[net]} {LOGIC_OHMS:g}" for net in LOGIC_OUT]
     lines += [f"c_{pins[net]} {pins[net]} 0 {LOGIC_LOAD:g}" for net in ("pd", "pfd_en") if pins[net] != net]
@@ -315,17 +347,18 @@ def split_code(code):
 
 
 def handover(workdir, vdd, band, code, offset, params):
-    """The loop deck at BAND, CODE with the PFD parked in reset.
+    """The loop deck at BAND, CODE with the PFD parked in reset, to just past the first feedback edge.
 
     Returns the code (with a fraction) that gives N fref in the loop's own conditions, and the
     first feedback edge after the counter's restart with what is needed to move it to another code.
     """
     presets = presets_for(band, code, 128, offset)
     ready, restart, release = timeline(workdir, presets)
-    rises = reference_edges(ready, restart, release + HANDOVER_CYCLES + 1)
+    rises = reference_edges(ready, restart, release + 1)
     vvp = build_logic(workdir, "handover", presets)
-    time_points, waves = run_deck(deck(vvp, vdd, rises, rises[-1] + 0.5e-9, "comiro loop hand-over", True),
-                                  workdir, "handover")
+    t_stop = rises[restart] + HANDOVER_STOP
+    time_points, waves = run_deck(deck(vvp, vdd, rises, t_stop, "comiro loop hand-over", True,
+                                       held=preset_levels(band, code)), workdir, "handover")
 
     half = vdd / 2
     fb = measure.crossings(time_points, waves["v(xcore.fb)"], half)
@@ -333,7 +366,7 @@ def handover(workdir, vdd, band, code, offset, params):
     if fb.size == 0:
         raise LoopError("the hand-over run gave no feedback edge after the counter's restart")
     out = measure.crossings(time_points, waves["v(clk_out)"], half)
-    frequency = measure.output_frequency(out, rises[-1] - HANDOVER_CYCLES * T_REF, rises[-1])
+    frequency = measure.output_frequency(out, rises[restart] + HANDOVER_START, t_stop - 0.5e-9)
     slope = float(fitted_frequency(params, band, code + 8) - fitted_frequency(params, band, code - 8)) / 16
     if not slope > 0:
         raise LoopError(f"the fitted DAC gain at band {band}, code {code} is not positive")
@@ -373,8 +406,8 @@ def run_loop(workdir, vdd, band, code, offset, start_error, state, compared, shi
 
     vvp = build_logic(workdir, name, presets)
     # two output periods past the last compared edge, so that its cycle can be counted
-    time_points, waves = run_deck(deck(vvp, vdd, rises, rises[-1] + 2e-9, f"comiro transistor loop, {name}"),
-                                  workdir, name)
+    time_points, waves = run_deck(deck(vvp, vdd, rises, rises[-1] + 2e-9, f"comiro transistor loop, {name}",
+                                       held=preset_levels(band, whole)), workdir, name)
     half = vdd / 2
     ref = measure.crossings(time_points, waves["v(ref_in)"], half)
     # the first compared edge can follow the counter's restart by a few ns
@@ -547,22 +580,28 @@ def step_figures(errors, model):
 
 
 def lock_bench(workdir):
-    """The transistor loop from the handed-over state: LOCK_CYCLES judged in lock, then the step."""
+    """The transistor loop from the handed-over state: SETTLING_CYCLES, LOCK_CYCLES judged in lock,
+    then the step."""
     failures = []
     vdd = spice.supply()
     params, model, state, start = prepare(workdir, failures)
+    first = SETTLING_CYCLES
     ref, errors, out, time_points, waves, codes = run_loop(
         workdir, vdd, start["band"], start["code"], start["offset"], start["error"], state,
-        LOCK_CYCLES + STEP_CYCLES, shifts=[(LOCK_CYCLES, -STEP)], name="step")
-    lock = slice(0, LOCK_CYCLES)
+        first + LOCK_CYCLES + STEP_CYCLES, shifts=[(first + LOCK_CYCLES, -STEP)], name="step")
+    lock = slice(first, first + LOCK_CYCLES)
     write_lock_csv(workdir / "lock.csv", ref[lock], errors[lock], codes[lock])
 
-    figures, _ = lock_figures(ref[:LOCK_CYCLES + 1], errors[lock], out, time_points, waves, codes[lock], vdd)
-    step, response = step_figures(errors, model)
+    figures, _ = lock_figures(ref[first:first + LOCK_CYCLES + 1], errors[lock], out, time_points, waves,
+                              codes[lock], vdd)
+    step, response = step_figures(errors[first:], model)
     counts = measure.cycle_counts(ref, out)
     figures.update(step)
     figures["count_min"], figures["count_max"] = int(counts.min()), int(counts.max())
+    figures["settled_cycle"] = measure.settled_cycle(errors[:first + LOCK_CYCLES] - np.mean(errors[lock]),
+                                                     SETTLE_BAND_PS, LOCK_CYCLES)
     print(f"first_error_ps = {errors[0]:.2f}")
+    print(f"window_first_error_ps = {errors[first]:.2f}")
     print_figures(judged(figures))
     print("step_response = " + " ".join(f"{value:.3f}" for value in response), file=sys.stderr)
     if model is not None:

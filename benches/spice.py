@@ -3,11 +3,24 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+LIMITS = ROOT / "signoff" / "comiro.limits.toml"
+KIT = "sky130A/libs.tech/combined"
+MODEL_FILES = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
+
+# Crossings: a corner of the specification with some of its conditions moved to the other end
+CROSSINGS = {
+    "slow_cold": ("slow", {"temp": -40}),
+    "fast_hot": ("fast", {"temp": 125, "vdd": 1.71}),
+    "slow_low_passives": ("slow", {"res": "low", "cap": "low"}),
+    "fast_high_passives": ("fast", {"res": "high", "cap": "high"}),
+}
 
 # errors that ngspice reports on stdout while still exiting 0
 FATAL = re.compile(
@@ -21,10 +34,68 @@ class SpiceError(RuntimeError):
     pass
 
 
-def kit_header(corner="tt"):
-    """Model section for design work outside signoff (the combined library loads fastest)."""
-    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    return f".lib {lib} {corner}\n.param vdd=1.8\n"
+def corner(name, limits=LIMITS):
+    """Process, res, cap, temp and vdd of a corner of the limits or of a crossing."""
+    try:
+        table = {entry["name"]: entry for entry in tomllib.loads(Path(limits).read_text()).get("corner", [])}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SpiceError(f"cannot read the corners from {limits} ({error})") from None
+    base, changes = CROSSINGS.get(name, (name, {}))
+    if base not in table:
+        raise SpiceError(f"unknown corner {name!r}; known: {', '.join([*table, *CROSSINGS])}")
+    entry = table[base]
+    conditions = {"process": entry.get("process"), "res": entry.get("res", "nom"), "cap": entry.get("cap", "nom"),
+                  "temp": entry.get("temp"), "vdd": entry.get("vdd"), **changes}
+    numbers = all(isinstance(conditions[key], (int, float)) for key in ("temp", "vdd"))
+    if not numbers or not isinstance(conditions["process"], str):
+        raise SpiceError(f"corner {base} in {limits} has no process, temp or vdd")
+    return conditions
+
+
+def corner_header(name, seed=None):
+    """Kit models from $PDK_ROOT, temperature and supply of corner NAME, and the conditions.
+
+    A seed selects the kit's mismatch models and fixes ngspice's random numbers.
+    """
+    conditions = corner(name)
+    if not os.environ.get("PDK_ROOT"):
+        raise SpiceError("PDK_ROOT is not set")
+    kit = Path(os.environ["PDK_ROOT"]) / KIT
+    process, res, cap = conditions["process"], conditions["res"], conditions["cap"]
+
+    # the combined library's corner sections, with the passive corners swapped in
+    rescap = f"res_{res}__cap_{cap}".replace("nom", "typical")
+    files = [f"continuous/parameters_{part}.spice" for part in (f"fet_{process}", f"res_{res}", f"cap_{cap}")]
+    files += [f"continuous/models_{part}.spice" for part in MODEL_FILES]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    missing = [path for path in files if not (kit / path).is_file()]
+    if missing:
+        raise SpiceError(f"corner {name}: the kit in {kit} has no {', '.join(missing)}")
+
+    lines = [f".param MC_MM_SWITCH={0 if seed is None else 1}", ".param MC_PR_SWITCH=0"]
+    lines += [f".param {key}=1" for key in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    lines += [f".include {kit / path}" for path in files]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines += [f".temp {conditions['temp']:g}", f".param vdd={conditions['vdd']:g}"]
+    return "\n".join(lines) + "\n", conditions
+
+
+def outside_signoff(name, cells, workdir, seed=None, folder=CELLS):
+    """Corner header and cell netlist for a run outside signoff, in place of the ones signoff hands a bench.
+
+    Writes header.spice for corner NAME and cells.spice with CELLS from FOLDER into WORKDIR; returns
+    both paths and the conditions.
+    """
+    text, conditions = corner_header(name, seed)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "header.spice"
+    header.write_text(f"* {name}\n{text}")
+    netlist = workdir / "cells.spice"
+    netlist.write_text("".join((Path(folder) / f"{cell}.spice").read_text() for cell in cells))
+    return header, netlist, conditions
 
 
 def signoff_header():

@@ -174,6 +174,23 @@ def chop_codes(steps, orders, before=None):
     return codes
 
 
+def turn_slips(reads, phases):
+    """Readings that lie a turn or more off the IRO's own phase.
+
+    READS are the logic's phases (LSB modulo 288) and PHASES the IRO's unquantised phase at the
+    same sampling instants, in LSB from any start. Their difference is constant up to the
+    quantisation and a bubble, so a reading more than half a turn from the median difference took
+    a wrap that its taps do not show, or missed one that they do.
+    """
+    if len(reads) != len(phases) or len(reads) < 3:
+        raise DecodeError("too few or unpaired readings")
+    if any(r is None for r in reads) or not np.isfinite(np.asarray(phases, dtype=float)).all():
+        raise DecodeError("a reading or a phase is missing")
+    offsets = np.array([_wrap(r - p, MODULUS) for r, p in zip(reads, phases)], dtype=float)
+    centre = float(np.median(offsets))
+    return [k for k, x in enumerate(offsets) if abs(_wrap(x - centre, MODULUS)) > STATES / 2]
+
+
 def zero_offset(offsets, codes):
     """Offset where the line through two (offset, mean code) points reads zero, and its slope."""
     (e_a, e_b), (c_a, c_b) = offsets, codes
@@ -425,7 +442,7 @@ def preset_lines(vdd, order):
     # The stopped IRO holds every tap high. Starting the taps and the counters' clock path there
     # keeps the first instant from clocking the counters with a runt, which can leave an illegal
     # count. Both qualifiers hold the inverse of p4.
-    path = {"p0_n": 0.0, "p4_n": 0.0, "p0a": vdd, "p0a_n": 0.0, "p0_d1": 0.0, "p0_d2": vdd,
+    path = {"p0_n": 0.0, "p4_n": 0.0, "p0a": vdd, "p0a_n": 0.0, "p0_d1": 0.0, "p0_d2": vdd, "p0_d3": 0.0,
             "fq_m": vdd, "fq_mb": 0.0, "fq": 0.0, "fq_n": vdd, "bq_m": vdd, "bq_mb": 0.0, "bq": 0.0, "bq_n": vdd,
             "f_clk_n": vdd, "f_clk": 0.0, "b_clk": 0.0, "b_clk_n": vdd}
     lines.append(".ic " + " ".join(f"v(xwrap_counter.{n})={v:g}" for n, v in sorted(path.items())))
@@ -494,14 +511,16 @@ def analyse_main(workdir, refs, orders, names, vdd, name):
             continue
         hold_fails += early != last
 
-    # steps between consecutive good samples; period k runs from refs[k] to refs[k + 1]
+    # steps between consecutive good samples; period k runs from refs[k] to refs[k + 1]. The race
+    # filter starts unarmed, because the step before the first period is as large as the chop's own
+    # at these offsets, and an armed filter took a real step of -14 LSB for a race.
     steps = [None] * periods
     if None in states:
         for k in range(periods):
             if None not in states[k:k + 2]:
-                steps[k] = period_steps(states[k:k + 2], settled=True, lenient=True)[0]
+                steps[k] = period_steps(states[k:k + 2], lenient=True)[0]
     else:
-        steps = period_steps(states, settled=True, lenient=True)
+        steps = period_steps(states, lenient=True)
 
     # the preset must have left the IRO running the other way before the first edge
     before = None
@@ -520,8 +539,12 @@ def analyse_main(workdir, refs, orders, names, vdd, name):
     at = np.array([ref_edges[np.argmin(np.abs(ref_edges - r))] for r in refs]) + SAMPLE_DELAY
     moved = np.diff(np.interp(at, times, phase))
     means = chop_codes([float(x) for x in moved], orders, before)
+
+    # readings a turn off the IRO's phase, which the race filter can hide from the codes
+    read = [None if state is None else logic_phase(*state) for state in states]
+    slips = turn_slips(read, list(np.interp(at, times, phase))) if None not in read else []
     return dict(t=t, data=data, errors=errors, steps=steps, codes=codes, means=means, bad=bad,
-                bubbles=bubbles, hold_fails=hold_fails)
+                bubbles=bubbles, hold_fails=hold_fails, slips=slips)
 
 
 def offset_groups(result, count):
@@ -980,6 +1003,9 @@ def main():
             figures["bad_states"] = len(result["bad"])
             figures["bubbles"] = len(result["bubbles"])
             figures["hold_fails"] = result["hold_fails"]
+            figures["turn_slips"] = len(result["slips"])
+            if result["slips"]:
+                print("turn slips at edges: " + " ".join(str(k) for k in result["slips"]), file=sys.stderr)
             for line in result["bad"] + result["bubbles"]:
                 print(f"bad state: {line}", file=sys.stderr)
         if "sweep" in jobs:

@@ -76,8 +76,9 @@ Proportional path
      - ``up upb dn dnb force i0..i4 ib out vdd vss``
      - Cascoded current-steering pump. Icp = 2.5 uA times the code on ``i0..i4`` (0 is off, 16
        gives the nominal 40 uA). ``up`` sinks Icp from ``out``, ``dn`` sources Icp into it, and
-       ``force`` = 1 holds the up current on. ``ib`` takes the temperature-compensated 20 uA
-       from bias, the same current that sets the ring, so Kp keeps its ratio over temperature.
+       ``force`` = 1 holds the up current on. ``ib`` takes 20.8 uA at 27 °C from bias, a mix of
+       its two branches that rises about 45 % from -40 to 125 °C, so Kp keeps its ratio over
+       temperature where the ring's gain at a held code falls.
 
 A feedback edge that lags the reference gives ``up``, which lowers ``vctrl`` and speeds the ring.
 

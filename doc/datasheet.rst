@@ -229,8 +229,9 @@ Temperature drift
 
 Run: ``signoff sim signoff/comiro.toml drift --corner C``, schematic. Band and code are calibrated
 for 600 MHz and 1.2 GHz at the corner's temperature, and the bench then finds the code that holds
-the frequency at -40 and 125 °C from the worst code the logic accepts. The ring and the pump run
-from the temperature-compensated bias output.
+the frequency at -40 and 125 °C from the worst code the logic accepts. The ring runs from the
+temperature-compensated bias output. The pump takes its own mix of the same two branches, which
+rises about 45 % from -40 to 125 °C and makes up for the ring's gain at a held code.
 
 .. list-table::
    :header-rows: 1
@@ -240,17 +241,17 @@ from the temperature-compensated bias output.
      - Slow
      - Fast
    * - Least distance to a DAC end after drift (project row, at least 64 codes)
-     - 97.9 codes
-     - -71.2 codes (missed)
-     - -10.5 codes (missed)
+     - 97.4 codes
+     - -68.1 codes (missed)
+     - -8.2 codes (missed)
    * - Largest drift
      - -137 codes (4.9 %)
      - +341 codes (-11.7 %)
      - -245 codes (8.7 %)
-   * - Kp, 125 °C over -40 °C
-     - 0.72
-     - 0.70
-     - 0.76
+   * - Kp, 125 °C over -40 °C, 1.2 GHz and 600 MHz
+     - 0.91, 1.08
+     - 0.89, 1.08
+     - 0.95, 1.10
    * - DAC gain, 125 °C over -40 °C
      - 0.80
      - 0.81
@@ -266,13 +267,17 @@ from the temperature-compensated bias output.
 
 At slow and fast the low bands drift beyond the margin. The DAC floor had to come down to reach
 both ends of the range, so the low bands run on little current, and the top bands drift the other
-way, so no mix of the two bias currents mends both. Kp falls by about 28 % from cold to hot
-because the ring tail's gm/I falls with temperature.
+way, so no mix of the two bias currents mends both. With the pump on the DAC's own mix, Kp fell
+to 0.72 of its cold value at 1.2 GHz, because the ring tail's gm/I falls with temperature. The
+Kp and margin rows above come from runs with the pump's own mix (doc/notes/drift-kp-temperature.rst),
+the other rows from the CI run before it.
 
-Run: ``signoff sim signoff/comiro.toml drifted --corner typical``, model with the drift ratios
-measured at typical (603 CPU-s). Calibrated at one temperature end and run at the other, the
-bandwidth spans 1.429 to 3.09 MHz with 1.40 dB of peaking, outside the 1.5 to 3 MHz of the
-specification's bandwidth rows (project rows ``drift_bandwidth_min`` and ``drift_bandwidth_max``).
+Run: ``signoff sim signoff/comiro.toml drifted --corner C``, model with the drift ratios measured
+at that corner. Calibrated at one temperature end and run at the other, the bandwidth spans
+1.757 to 2.384 MHz with 0.98 dB of peaking at typical (685 CPU-s), 1.784 to 2.481 MHz with
+0.99 dB at slow and 1.671 to 2.436 MHz with 1.18 dB at fast, inside the 1.5 to 3 MHz of the
+specification's bandwidth rows (project rows ``drift_bandwidth_min``, ``drift_bandwidth_max`` and
+``drift_peaking``). With the pump on the DAC's mix the same run gave 1.429 to 3.09 MHz at typical.
 
 Proportional path
 -----------------

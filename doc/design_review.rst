@@ -188,9 +188,11 @@ Findings on the first transistor loop
    * - L14
      - major
      - With the pump on constant-gm, Kp would not track the ring over temperature.
-     - The pump takes the ring's compensated current.
-     - drift bench Kp ratio and the drifted bench. Kp still falls to 0.72 of its cold value
-       when hot, so drift_bandwidth_min and drift_bandwidth_max are missed (pending list).
+     - The pump takes the ring's compensated current. Measured, that left Kp at 0.72 of its cold
+       value when hot, so the pump now takes its own mix of the same two bias branches (6.5
+       units of the beta multiplier, 1.5 of the threshold reference), rising about 45 %.
+     - drift bench Kp ratio (0.91 at 1.2 GHz and 1.08 at 600 MHz, typical) and the drifted
+       bench (1.757 to 2.384 MHz and 0.98 dB at typical, met at every corner).
    * - L15
      - major
      - Codes accepted 64 from an end could drift onto the rail.

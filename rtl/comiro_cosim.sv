@@ -16,6 +16,11 @@
 //
 // After reset the presets are written through the register port, one a cycle, and with MANUAL
 // set the last write runs the loop from them. Standby is tied low.
+//
+// With HOLD_CODES set, the DAC and band lines carry the preset codes from time 0 until the
+// controller first runs the ring on them, so the circuit's operating point already has them. A
+// DAC step of several unary cells written just before the ring starts would otherwise leave the
+// DAC's splitter bias settling for some 80 ns (doc/notes/loop-dac-settling.rst).
 
 `timescale 1ps / 1ps
 
@@ -37,6 +42,7 @@ module comiro_cosim #(
   parameter int BIAS_CYCLES = 16,
   parameter int SETTLE_CYCLES = 2,
   parameter int START_CYCLES = 4,
+  parameter bit HOLD_CODES = 1'b0,
   parameter bit TRACE = 1'b0
 ) (
   input  wire [0:31] in_0_31,
@@ -72,6 +78,16 @@ module comiro_cosim #(
   logic [15:0] reg_wdata;
   logic reg_we;
 
+  // Preset codes held until the controller runs the ring on the same codes; from then on the
+  // controller's own lines pass, and they carried the same values at that edge
+  localparam logic [30:0] PRESET_U = 31'((64'd1 << (DAC >> 5)) - 64'd1);
+  logic started = 1'b0;
+  wire held = HOLD_CODES && !started;
+
+  always @(posedge clk)
+    if (ring_en === 1'b1 && u === PRESET_U && d === 5'(DAC) && band === 5'(BAND))
+      started <= 1'b1;
+
   // Node order
   genvar k;
   generate
@@ -86,11 +102,11 @@ module comiro_cosim #(
       assign c[k] = in_bus[27 + k];
     end
     for (k = 0; k < 31; k++) begin : u_bits
-      assign out_bus[k] = u[k];
+      assign out_bus[k] = held ? ((DAC >> 5) > k) : u[k];
     end
     for (k = 0; k < 5; k++) begin : five_bits
-      assign out_bus[31 + k] = d[k];
-      assign out_bus[36 + k] = band[k];
+      assign out_bus[31 + k] = held ? 1'((DAC >> k) & 1) : d[k];
+      assign out_bus[36 + k] = held ? 1'((BAND >> k) & 1) : band[k];
       assign out_bus[41 + k] = icp[k];
       assign out_bus[46 + k] = n[k];
     end

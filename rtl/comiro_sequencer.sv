@@ -205,6 +205,15 @@ module comiro_sequencer
     distance = (a > b) ? 13'(a - b) : 13'(b - a);
   endfunction
 
+  // Next step and a count of LENGTH periods to run in it
+  task automatic start_count(input state_t next_state, input logic [2:0] next_step,
+                             input logic [6:0] length);
+    state_n = next_state;
+    step_n = next_step;
+    count_go = 1'b1;
+    count_go_length = length;
+  endtask
+
   // Ki from a 20-bit fraction into a 5-bit mantissa (16..31) and a shift of at most 15
   always_comb begin
     ki_rounded = 22'((24'(ki_quotient) + 24'd1) >> 1);
@@ -426,23 +435,16 @@ module comiro_sequencer
             if (search_bit != 3'd0) begin
               search_bit_n = search_bit - 3'd1;
               work_band_n = kept | (5'd1 << (search_bit - 3'd1));
-              count_go = 1'b1;
-            end else if (count_value <= target_search && work_band == 5'd31) begin
-              state_n = S_CAL_DAC;
-              step_n = 3'd0;
-              count_go = 1'b1;
-              count_go_length = 7'd64;
-            end else begin
+              start_count(S_SEARCH, 3'd0, 7'd8);
+            end else if (count_value <= target_search && work_band == 5'd31)
+              start_count(S_CAL_DAC, 3'd0, 7'd64);
+            else begin
               work_band_n = (count_value <= target_search) ? work_band + 5'd1 : work_band - 5'd1;
-              step_n = 3'd1;
-              count_go = 1'b1;
+              start_count(S_SEARCH, 3'd1, 7'd8);
             end
           end else begin
             if (!keep_neighbour) work_band_n = trial_band;
-            state_n = S_CAL_DAC;
-            step_n = 3'd0;
-            count_go = 1'b1;
-            count_go_length = 7'd64;
+            start_count(S_CAL_DAC, 3'd0, 7'd64);
           end
         end
 
@@ -458,9 +460,7 @@ module comiro_sequencer
                 step_n = 3'd3;
               end else begin
                 count_zero_n = count_value;
-                step_n = 3'd1;
-                count_go = 1'b1;
-                count_go_length = 7'd64;
+                start_count(S_CAL_DAC, 3'd1, 7'd64);
               end
             end
           3'd1: if (count_done) evaluate = 1'b1;
@@ -480,9 +480,7 @@ module comiro_sequencer
           3'd0:
             if (count_done) begin
               iro_forward_n = count_value;
-              step_n = 3'd1;
-              count_go = 1'b1;
-              count_go_length = 7'd16;
+              start_count(S_CAL_IRO, 3'd1, 7'd16);
             end
           3'd1:
             if (count_done) begin
@@ -512,9 +510,7 @@ module comiro_sequencer
             end
             if (count_done) begin
               kp_base_n = count_value;
-              step_n = 3'd1;
-              count_go = 1'b1;
-              count_go_length = 7'd16;
+              start_count(S_CAL_KP, 3'd1, 7'd16);
             end
           end
           3'd1:
@@ -592,12 +588,7 @@ module comiro_sequencer
         division_n = D_CODE;
         code_ready_n = 1'b0;
         if (iro_done) step_n = 3'd2;
-        else begin
-          state_n = S_CAL_IRO;
-          step_n = 3'd0;
-          count_go = 1'b1;
-          count_go_length = 7'd16;
-        end
+        else start_count(S_CAL_IRO, 3'd0, 7'd16);
       end
     end
 
@@ -606,10 +597,7 @@ module comiro_sequencer
     if (verdict) begin
       if (verdict_reaches && 12'(verdict_code) >= accept_low && 12'(verdict_code) <= accept_high) begin
         code_n = verdict_code;
-        state_n = S_CAL_KP;
-        step_n = 3'd0;
-        count_go = 1'b1;
-        count_go_length = 7'd16;
+        start_count(S_CAL_KP, 3'd0, 7'd16);
       end else if (!override_band && band_steps != 2'(MAX_BAND_STEPS)
                    && (!previous_valid || previous_up == verdict_up)
                    && (verdict_up ? work_band != 5'd31 : work_band != 5'd0)) begin
@@ -623,28 +611,19 @@ module comiro_sequencer
         work_band_n = verdict_up ? work_band + 5'd1 : work_band - 5'd1;
         band_steps_n = band_steps + 2'd1;
         scaling_n = 1'b1;
-        state_n = S_CAL_DAC;
-        step_n = 3'd0;
-        count_go = 1'b1;
-        count_go_length = 7'd32;
+        start_count(S_CAL_DAC, 3'd0, 7'd32);
       end else begin
         distance_now = verdict_reaches ? end_distance(verdict_code) : 12'd0;
         distance_previous = (previous_valid && previous_reaches) ? end_distance(previous_code) : 12'd0;
         if (distance_now >= DAC_LOW_END && distance_now >= distance_previous) begin
           code_n = verdict_code;
-          state_n = S_CAL_KP;
-          step_n = 3'd0;
-          count_go = 1'b1;
-          count_go_length = 7'd16;
+          start_count(S_CAL_KP, 3'd0, 7'd16);
         end else if (distance_previous >= DAC_LOW_END) begin
           code_n = previous_code;
           work_band_n = previous_band;
           count_zero_n = previous_zero;
           span_n = previous_span;
-          state_n = S_CAL_KP;
-          step_n = 3'd0;
-          count_go = 1'b1;
-          count_go_length = 7'd16;
+          start_count(S_CAL_KP, 3'd0, 7'd16);
         end else go_fail = 1'b1;
       end
     end
@@ -679,17 +658,13 @@ module comiro_sequencer
       iro_done_n = 1'b0;
       code_ready_n = 1'b0;
       ki_ready_n = 1'b0;
-      step_n = 3'd0;
-      count_go = 1'b1;
       if (override_band) begin
-        state_n = S_CAL_DAC;
         work_band_n = band_preset;
-        count_go_length = 7'd64;
+        start_count(S_CAL_DAC, 3'd0, 7'd64);
       end else begin
-        state_n = S_SEARCH;
         search_bit_n = 3'd4;
         work_band_n = 5'd16;
-        count_go_length = 7'd8;
+        start_count(S_SEARCH, 3'd0, 7'd8);
       end
     end
 
@@ -762,7 +737,7 @@ module comiro_sequencer
     running_n = 1'b0;
     case (state_n)
       S_OFF: pd_n = 1'b1;
-      S_SEARCH: begin
+      S_SEARCH, S_FAIL: begin
         ring_en_n = 1'b1;
         band_work_select_n = 1'b1;
         dac_force_n = 1'b1;
@@ -800,11 +775,6 @@ module comiro_sequencer
         cnt_rst_n = 1'b0;
         pfd_arm_n = 1'b1;
         running_n = 1'b1;
-      end
-      S_FAIL: begin
-        ring_en_n = 1'b1;
-        band_work_select_n = 1'b1;
-        dac_force_n = 1'b1;
       end
       default: ;
     endcase

@@ -135,6 +135,35 @@ class Steps(unittest.TestCase):
             tdc.period_steps([encode(3), (None, [0] * 8, [0] * 8)])
 
 
+class TurnSlips(unittest.TestCase):
+    # the IRO's phase at six edges, crossing the counters' modulus on the way
+    phases = [-55.7, -65.4, -72.3, 250.1, 281.4, 297.2]
+
+    def reads(self, shifts):
+        return [int(round(p + 3 + shift)) % tdc.MODULUS for p, shift in zip(self.phases, shifts)]
+
+    def test_consistent_readings_have_none(self):
+        self.assertEqual(tdc.turn_slips(self.reads([0, 1, -2, 0, 2, -1]), self.phases), [])
+
+    def test_a_turn_either_way_is_found(self):
+        self.assertEqual(tdc.turn_slips(self.reads([0, 0, -18, 0, 0, 0]), self.phases), [2])
+        self.assertEqual(tdc.turn_slips(self.reads([18, 0, 0, 0, 0, -18]), self.phases), [0, 5])
+
+    def test_half_a_turn_is_the_limit(self):
+        self.assertEqual(tdc.turn_slips(self.reads([0, 0, 8, 0, 0, 0]), self.phases), [])
+        self.assertEqual(tdc.turn_slips(self.reads([0, 0, 10, 0, 0, 0]), self.phases), [2])
+
+    def test_missing_or_unpaired_readings_raise(self):
+        with self.assertRaises(tdc.DecodeError):
+            tdc.turn_slips(self.reads([0] * 6)[:5], self.phases)
+        with self.assertRaises(tdc.DecodeError):
+            tdc.turn_slips([None] + self.reads([0] * 6)[1:], self.phases)
+        with self.assertRaises(tdc.DecodeError):
+            tdc.turn_slips(self.reads([0] * 6), self.phases[:5] + [float("nan")])
+        with self.assertRaises(tdc.DecodeError):
+            tdc.turn_slips([1, 2], [1.0, 2.0])
+
+
 class Chop(unittest.TestCase):
     def test_orders_hold_and_swap(self):
         self.assertEqual(chop_orders(8, 2), [1, 1, 0, 0, 1, 1, 0, 0])

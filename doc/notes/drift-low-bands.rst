@@ -19,3 +19,18 @@ other way.
 
 We have not fixed it. The candidates are a wider band bank, so that the floor can rise again,
 or a ring supply that keeps more overdrive at the bottom bands.
+
+Second attempt, kept out of these cells
+---------------------------------------
+
+Probing the ring showed that the cause is not the overdrive. At a held code ``vr`` is the same on
+every band (1.05 to 1.06 V at slow at both temperature ends). The stages' own gate capacitance
+follows vr - Vt and shrinks when cold, and the top bands are loaded mostly by the stages, the low
+bands mostly by MIM, so frequency per unit of ring current rose 20 % from 125 to -40 C on band 31
+and only 8.5 % on band 17 at slow. We then made each band capacitor 60 % MIM and 40 % gate
+capacitance of lvt nfets, narrowed the stage devices to win back the range, and doubled the DAC's
+span. In the drift bench (schematic) the margin became 124.9 codes at typical, 126.5 at slow and
+51.8 at fast, where the fast ring's frequency flattens against current when hot. The band step at
+slow and -40 C fell to 6.57 %, and every range row held. The DAC's step in ppm doubles with the
+span, which changes the integral path's gain, and the loop, model and drifted benches have not
+run on it, so these cells keep the first design until they have.

@@ -36,3 +36,7 @@ step responses there were far weaker than the model's (fitted Kp 0.10 and 0.03 a
 the supply and bias coupling of the core's other blocks into vctrl and the DAC current, which the
 ring run alone does not see; a run of the core with the IRO and divider stopped would separate
 them. Until then the loop bench withholds its lock figures.
+
+Most of the gap was the bench's own start (doc/notes/loop-dac-settling.rst). With the DAC and band
+lines at their preset levels from the operating point, the whole core at slow ran 1,614 ppm below
+1.2 GHz at band 31 and code 669, where the ring's own run read +381 ppm, so about 2,000 ppm remain.

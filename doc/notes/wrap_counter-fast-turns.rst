@@ -10,5 +10,7 @@ the fine-only steps (7 LSB) are larger than its limit of 4.
 
 The snapshot clock's 21 inverters were set at typical so that the counts and the sampler take
 the same instant. At fast the IRO turns in 0.82 ns and the two instants move apart by a different
-share of it, which is the likely cause. It has not been fixed. The bench's zero at fast, from the
-IRO's phase, is 9.9 ps.
+share of it, which was the likely cause. The bench's zero at fast, from the IRO's phase, was
+9.9 ps. After the skew of the read clocks was matched (backward gate, snapshot drivers and 17
+snapshot stages), the chopped run at fast read every code within one LSB of the IRO's phase and
+gave a zero of 19.7 ps from the codes and 8.1 ps from the IRO's phase.

@@ -14,7 +14,8 @@ across a wrap) put that boundary about 175 ps before the sampler's instant with 
 snapshot clock, and within a few tens of picoseconds of it with 17 to 19 stages. The bench's
 steps were 8 to 20 ps, so this places the boundary no closer than that.
 
-The qualifier's delay line is now two inverters in place of four, and the snapshot clock passes
-21 inverters. A wrap inside the remaining window still reads one turn off for one sample, which the
-next sample repays. The logic's race filter catches it when the step before was small, and the
-bench decodes with the same filter.
+The qualifier's delay line became two inverters in place of four, and the snapshot clock passed
+21 inverters (17 since the skew of its two phases was matched to the counters'). A wrap inside
+the remaining window still reads one turn off for one sample, which the next sample repays. The
+logic's race filter catches it when the step before was small, and the bench decodes with the
+same filter.

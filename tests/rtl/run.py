@@ -80,7 +80,7 @@ def run(command, cwd, timeout=300):
 
 def icarus(name, top, sources, work, parameters=None, plusargs=()):
     binary = work / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(binary)]
+    command = ["iverilog", "-g2012", "-I", str(HERE), "-s", top, "-o", str(binary)]
     for key, value in (parameters or {}).items():
         text = f'"{value}"' if isinstance(value, str) else str(value)
         command.append(f"-P{top}.{key}={text}")

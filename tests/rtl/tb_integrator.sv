@@ -7,18 +7,12 @@ module tb_integrator;
 
   import comiro_pkg::*;
 
-  localparam int PERIOD = 20000;
+  localparam string NAME = "tb_integrator";
 
-  logic clk = 1'b0;
-  logic rst_n = 1'b0;
-  logic signed [8:0] step = '0;
-  logic usable = 1'b0;
-  logic sign = 1'b1;
-  logic sequence_end = 1'b0;
-  logic releasing = 1'b0;
+  `include "tb_sequence.svh"
+
   logic chop_enable = 1'b1;
   logic estimator_enable = 1'b0;
-  logic [5:0] hold = 6'd16;
   logic [4:0] ki_mantissa = 5'd16;
   logic [3:0] ki_shift = 4'd8;
   logic integrate = 1'b0;
@@ -35,7 +29,6 @@ module tb_integrator;
   wire signed [15:0] offset;
   wire rail;
 
-  int errors = 0;
   int seed = 11;
 
   comiro_integrator dut (
@@ -47,13 +40,6 @@ module tb_integrator;
     .dac_force_code(dac_force_code), .u(u), .d(d), .dac_code(dac_code), .offset(offset),
     .rail(rail)
   );
-
-  always #(PERIOD / 2) clk = !clk;
-
-  task automatic fail(input string what);
-    errors++;
-    $display("FAIL tb_integrator: %s", what);
-  endtask
 
   function automatic longint floor_shift(input longint value, input int shift);
     longint divisor;
@@ -297,8 +283,7 @@ module tb_integrator;
   endtask
 
   initial begin
-    repeat (2) @(posedge clk);
-    #(PERIOD / 4) rst_n = 1'b1;
+    release_reset();
     check_scale();
     check_gain();
     check_hold_and_mask();
@@ -306,9 +291,7 @@ module tb_integrator;
     check_lines();
     check_dither();
     check_estimator();
-    if (errors > 0) $fatal(1, "tb_integrator: %0d errors", errors);
-    $display("PASS tb_integrator");
-    $finish;
+    finish();
   end
 
 endmodule

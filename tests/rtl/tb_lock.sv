@@ -5,36 +5,21 @@
 
 module tb_lock;
 
-  localparam int PERIOD = 20000;
+  localparam string NAME = "tb_lock";
 
-  logic clk = 1'b0;
-  logic rst_n = 1'b0;
-  logic signed [8:0] step = '0;
-  logic usable = 1'b0;
-  logic sign = 1'b1;
-  logic sequence_end = 1'b0;
-  logic releasing = 1'b0;
+  `include "tb_sequence.svh"
+
   logic active = 1'b1;
   logic clear = 1'b0;
-  logic [5:0] hold = 6'd16;
   logic [7:0] lock_threshold = 8'd16;
   logic [7:0] loss_threshold = 8'd8;
   wire lock;
-
-  int errors = 0;
 
   comiro_lock dut (
     .clk(clk), .rst_n(rst_n), .step(step), .usable(usable), .sign(sign),
     .sequence_end(sequence_end), .releasing(releasing), .active(active), .clear(clear),
     .hold(hold), .lock_threshold(lock_threshold), .loss_threshold(loss_threshold), .lock(lock)
   );
-
-  always #(PERIOD / 2) clk = !clk;
-
-  task automatic fail(input string what);
-    errors++;
-    $display("FAIL tb_lock: %s", what);
-  endtask
 
   // A sequence whose decoded codes are x + o in the first run and x - o in the second, with x
   // given in sixteenths of an LSB as a pattern of whole codes, and one period dropped if asked
@@ -66,8 +51,7 @@ module tb_lock;
   endtask
 
   initial begin
-    repeat (2) @(posedge clk);
-    #(PERIOD / 4) rst_n = 1'b1;
+    release_reset();
 
     // 1.5 % mismatch: single codes near 3 LSB, sums near zero
     sequence_of(0, 3, -1);
@@ -119,9 +103,7 @@ module tb_lock;
     clear = 1'b0;
     if (lock) fail("lock kept through a clear");
 
-    if (errors > 0) $fatal(1, "tb_lock: %0d errors", errors);
-    $display("PASS tb_lock");
-    $finish;
+    finish();
   end
 
 endmodule
