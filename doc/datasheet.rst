@@ -83,39 +83,39 @@ Summary
      - Fast
      - Source
    * - Lowest frequency (at most 600 MHz)
-     - 400.7 MHz
-     - 312.6 MHz
-     - 535.2 MHz
+     - 399.4 MHz
+     - 312.5 MHz
+     - 535.4 MHz
      - ring bench, schematic
    * - Highest frequency (at least 1200 MHz)
-     - 1616 MHz
+     - 1615 MHz
      - 1289 MHz
      - 2043 MHz
      - ring bench, schematic
    * - Least band overlap (at least 20 %)
-     - 81.0 %
+     - 81.2 %
      - 78.7 %
-     - 83.3 %
+     - 83.4 %
      - ring bench, schematic
    * - Cold lock, worst N (at most 10 us)
-     - 8.17 us (N 20)
-     - 8.27 us (N 16)
-     - 8.31 us (N 22)
+     - 8.17 us (N 22)
+     - 8.23 us (N 22)
+     - 8.23 us (N 24)
      - model bench, model
    * - Relock from standby, worst N (at most 1.5 us, stretch 0.8)
-     - 0.77 us
-     - 0.77 us
+     - 0.75 us
      - 0.79 us
+     - 0.73 us
      - model bench, model
    * - Bandwidth over N with ±1 count (1.5 to 3 MHz)
-     - 1.935 to 2.181 MHz
-     - 1.936 to 2.238 MHz
-     - 1.918 to 2.144 MHz
+     - 1.918 to 2.165 MHz
+     - 1.986 to 2.254 MHz
+     - 1.835 to 2.201 MHz
      - model bench, model
    * - Peaking (at most 2 dB)
-     - 0.90 dB
-     - 0.94 dB
-     - 0.99 dB
+     - 0.91 dB
+     - 0.86 dB
+     - 1.11 dB
      - model bench, model
    * - Static phase error, 20 mismatch samples (at most 80 ps)
      - see the IRO-TDC section
@@ -136,10 +136,11 @@ Summary
 Oscillator
 ----------
 
-Run: ``signoff sim signoff/comiro.toml ring --corner C`` (slow also with its ``at`` conditions),
-schematic. The bench sweeps every band at codes 0 and 1023 and prints the least overlap of
-adjacent bands as a share of the narrower one. The typical and fast figures were taken with 25
-time points a period and slow with 16, which the bench now uses everywhere.
+Run: the ring bench in the CI run of the committed cells (``signoff sim signoff/comiro.toml ring
+--corner C`` with its ``at`` conditions), schematic. The bench sweeps every band at codes 0 and
+1023 and prints the least overlap of adjacent bands as a share of the narrower one. The ring
+currents and the two rows with shifted passives come from the block benches of the crossings, run
+before the pump's bias mix changed.
 
 .. list-table::
    :header-rows: 1
@@ -152,54 +153,68 @@ time points a period and slow with 16, which the bench now uses everywhere.
      - Ring current
      - CPU
    * - typical
-     - 400.7 MHz
-     - 1616 MHz
-     - 81.0 %
-     - 6.21 %
+     - 399.4 MHz
+     - 1615 MHz
+     - 81.2 %
+     - 6.14 %
      - 0.97 to 1.59 mA
-     - 303 s
+     - 110 s
    * - typical, -40 °C, 1.71 V
-     - 361.8 MHz
-     - 1604 MHz
+     - 360.3 MHz
+     - 1605 MHz
      - 80.9 %
-     - 6.99 %
-     -
-     - 383 s
+     - 7.06 % (over 7 %)
+     - 
+     - 195 s
    * - typical, 125 °C, 1.71 V
-     - 415.8 MHz
+     - 415.5 MHz
      - 1485 MHz
      - 81.6 %
      - 5.44 %
-     -
-     - 189 s
+     - 
+     - 122 s
    * - slow
-     - 312.6 MHz
+     - 312.5 MHz
      - 1289 MHz
      - 78.7 %
      - 6.73 %
      - 0.84 to 1.40 mA
-     - 168 s
-   * - slow, -40 °C (crossing)
-     - 263.1 MHz
+     - 105 s
+   * - slow, -40 °C, 1.71 V (crossing)
+     - 262.9 MHz
      - 1340 MHz
      - 78.7 %
-     - 8.56 % (over 7 %)
+     - 8.55 % (over 7 %)
      - 0.69 to 1.18 mA
-     - 216 s
+     - 196 s
+   * - slow, 125 °C, 1.71 V
+     - 312.5 MHz
+     - 1289 MHz
+     - 78.7 %
+     - 6.73 %
+     - 
+     - 153 s
    * - fast
-     - 535.2 MHz
+     - 535.4 MHz
      - 2043 MHz
-     - 83.3 %
-     - 5.61 %
+     - 83.4 %
+     - 5.56 %
      - up to 1.91 mA
-     - 345 s
+     - 261 s
+   * - fast, -40 °C, 1.71 V
+     - 499.5 MHz
+     - 1903 MHz
+     - 83.6 %
+     - 5.62 %
+     - 
+     - 297 s
    * - fast, 125 °C, 1.71 V (crossing)
-     - 560.2 MHz
+     - 560.0 MHz
      - 1731 MHz
      - 84.1 %
      - 4.50 %
-     -
-     - 184 s
+     - 
+     - 119 s
    * - ss with low passives (crossing)
      - 492.0 MHz
      - 1574 MHz
@@ -216,8 +231,9 @@ time points a period and slow with 16, which the bench now uses everywhere.
      - 419 s
 
 The range and overlap hold at every corner and crossing. The largest band step exceeds the
-plan's 7 % in the two cold crossings with slow transistors or high passives, where the top bands'
-capacitance is a larger share of the stage load. The tuning curves are in
+plan's 7 % when cold, by a little at typical and most with slow transistors or high passives,
+where the top bands' capacitance is a larger share of the stage load (project row band_step_temp,
+pending). The tuning curves are in
 ``doc/tuning_curves.png``.
 
 The DAC's binary section is fed from the next unary unit, so it is monotonic by construction.
@@ -253,24 +269,24 @@ rises about 45 % from -40 to 125 °C and makes up for the ring's gain at a held 
      - 0.89, 1.08
      - 0.95, 1.10
    * - DAC gain, 125 °C over -40 °C
-     - 0.80
      - 0.81
-     - 0.82
+     - 0.81
+     - 0.83
    * - IRO frequency, 125 °C over -40 °C
      - 1.09
      - 1.14
      - 1.05
    * - CPU
-     - 316 s
-     - 213 s
-     - 280 s
+     - 214 s
+     - 104 s
+     - 162 s
 
 At slow and fast the low bands drift beyond the margin. The DAC floor had to come down to reach
 both ends of the range, so the low bands run on little current, and the top bands drift the other
 way, so no mix of the two bias currents mends both. With the pump on the DAC's own mix, Kp fell
 to 0.72 of its cold value at 1.2 GHz, because the ring tail's gm/I falls with temperature. The
-Kp and margin rows above come from runs with the pump's own mix (doc/notes/drift-kp-temperature.rst),
-the other rows from the CI run before it.
+rows above come from the CI run of the committed cells, with the pump's own mix
+(doc/notes/drift-kp-temperature.rst), except the largest drift, which is from the run before it.
 
 Run: ``signoff sim signoff/comiro.toml drifted --corner C``, model with the drift ratios measured
 at that corner. Calibrated at one temperature end and run at the other, the bandwidth spans
@@ -346,9 +362,10 @@ is within 3 %; at code 16 the mean is -0.61 % and the standard deviation 1.23 %,
 IRO-TDC
 -------
 
-Run: ``python3 benches/tdc.py`` at each corner with signoff's headers, and the 20 mismatch samples
-(seeds 1 to 20) at typical, schematic. The TDC runs chopped with a hold of 2: two offsets, a
-masked swap, and both orders, from a clean 1.2 GHz clock through two kit inverters.
+Run: the tdc bench in the CI run of the committed cells (``python3 benches/tdc.py`` at each
+corner with signoff's headers, and the 20 mismatch samples with signoff's seeds at typical),
+schematic. The TDC runs chopped with a hold of 2: two offsets, a masked swap, and both orders,
+from a clean 1.2 GHz clock through two kit inverters.
 
 .. list-table::
    :header-rows: 1
@@ -362,23 +379,23 @@ masked swap, and both orders, from a clean 1.2 GHz clock through two kit inverte
      - 815 MHz
      - 1221 MHz
    * - Zero from the IRO's unquantised phase
-     - 0.07 ps
-     - 6.1 ps
-     - 9.9 ps
+     - 2.4 ps
+     - 33.8 ps
+     - 8.7 ps
    * - Zero from the integer codes
-     - 4.0 ps
-     -
-     -
+     - 6.2 ps
+     - 38.4 ps
+     - 19.6 ps
    * - LSB, from the sweep
-     - 28.2 ps
+     - 30.7 ps
      -
      -
    * - Dead zone, from the sweep
-     - 5.1 ps
+     - 10.7 ps
      -
      -
    * - Two-point zero against the sweep's zero
-     - 4.3 ps
+     - 1.5 ps
      -
      -
    * - Sampler aperture skew
@@ -389,22 +406,25 @@ masked swap, and both orders, from a clean 1.2 GHz clock through two kit inverte
      - 0
      - 0
      - 0
+   * - Readings half a turn or more off the IRO's phase (``turn_slips``)
+     - 0
+     - 0
+     - 0
    * - Code error of the first period after a swap (masked)
-     - 28 LSB
-     -
-     -
+     - 25 LSB
+     - 32 LSB
+     - 24.5 LSB
    * - CPU
-     - 1101 s
-     - 274 s
-     - 1403 s
+     - 1043 s
+     - 273 s
+     - 1198 s
 
-Over the 20 mismatch samples the IRO's own zero lies within 24.7 ps (seed 11), with a mean of
-2.6 ps and a standard deviation of 12 ps, and the direction mismatch reaches 4.6 %. The zero from
-the integer codes, which is what the logic integrates and what ``tdc.phase_error_ps`` reports, is
-off by 50 to 1274 ps in 6 of the 20 samples of that run, because the wrap counter miscounts a turn
-in some periods (the design note on the wrap counter's turns). In the CI run of the committed
-cells it lies between 2.3 and 60.2 ps in 19 samples and reads 539.6 ps in sample 2, so the row is
-missed. Each sample costs 188 to 302 CPU-s.
+Over the 20 mismatch samples the IRO's own zero lies within 47.4 ps, and the direction mismatch
+reaches 4.6 %. The zero from the integer codes, which is what the logic integrates and what
+``tdc.phase_error_ps`` reports, lies within 75.5 ps in 19 samples and reads 362.9 ps in sample 5,
+so the row is missed. The wrap counter still read a turn off in samples 5, 9, 12, 13 and 14 (one
+or two readings each), after its backward counter was clocked like the forward one (the design
+note on the wrap counter's read skew). Each sample costs 185 to 253 CPU-s.
 
 The controller's reference-to-enable and mid-to-enable delays now match within 6 ps at typical
 (435 and 429 to 431 ps rising), 9 ps at slow and 7 ps at fast, against 585 and 453 to 639 ps in
@@ -416,7 +436,8 @@ Loop model
 The model bench fits the blocks at the corner, then runs the Verilated logic at every even N from
 12 to 24: cold lock from reset, relock from standby, and bandwidth and peaking with one count
 added to and taken from each of the five calibration counts. Runs: ``signoff sim
-signoff/comiro.toml model --corner C``.
+signoff/comiro.toml model --corner C``; the figures below are from the CI run of the committed
+cells.
 
 .. list-table::
    :header-rows: 1
@@ -426,31 +447,31 @@ signoff/comiro.toml model --corner C``.
      - Slow
      - Fast
    * - Cold lock, worst N
-     - 8.17 us (N 20)
-     - 8.27 us (N 16)
-     - 8.31 us (N 22)
+     - 8.17 us (N 22)
+     - 8.23 us (N 22)
+     - 8.23 us (N 24)
    * - Relock, worst N
-     - 0.77 us (N 12)
-     - 0.77 us (N 16)
+     - 0.75 us (N 14)
      - 0.79 us (N 12)
+     - 0.73 us (N 12)
    * - Bandwidth
-     - 1.935 to 2.181 MHz
-     - 1.936 to 2.238 MHz
-     - 1.918 to 2.144 MHz
+     - 1.918 to 2.165 MHz
+     - 1.986 to 2.254 MHz
+     - 1.835 to 2.201 MHz
    * - Peaking
-     - 0.90 dB
-     - 0.94 dB
-     - 0.99 dB
+     - 0.91 dB
+     - 0.86 dB
+     - 1.11 dB
    * - Phase drift over the judged window, cold lock
-     - -0.015 ps/cycle
-     - -0.013 ps/cycle
+     - -0.017 ps/cycle
      - -0.012 ps/cycle
+     - -0.015 ps/cycle
    * - CPU of the bench (fits and every model run)
-     - 408 s
-     - 333 s
-     - 472 s
+     - 274 s
+     - 249 s
+     - 335 s
 
-A 10 us cold lock takes 0.010 s of CPU in the model, against about 60 CPU-s for each reference
+A 10 us cold lock takes 0.006 to 0.011 s of CPU in the model, against about 60 CPU-s for each reference
 cycle (20 ns) of the transistor loop, some 3,000 CPU-s a microsecond.
 
 Logic
@@ -459,7 +480,7 @@ Logic
 Run: ``signoff sim signoff/comiro.toml logic``. The self-checking Verilator bench around the
 model ran 15 cases with no failure, and the Icarus reset test left no output and none of 245
 variables unknown (33 CPU-s). The cases are listed in the logic description. The logic
-synthesises to 9875 sky130_fd_sc_hd cells, 76,600 um\ :sup:`2`, with 746 flip-flops, each reset
+synthesises to 9867 sky130_fd_sc_hd cells, 75,940 um\ :sup:`2`, with 746 flip-flops, each reset
 or set, and no latch (``make synth-logic``, Yosys); it has not been through the OpenROAD flow.
 
 Lock at 1.2 GHz
@@ -467,12 +488,13 @@ Lock at 1.2 GHz
 
 Run: the loop bench in ``signoff run signoff/comiro.toml`` (the CI run of the committed cells),
 every block on transistors and the logic in Icarus through d_cosim, N = 24, chopped with the
-loop's hold of 16, schematic. The bench fits the blocks and runs the model's settling run from the
-preset codes with a 1 ns phase error, hands the code over from a transistor run of the whole core
-near 1.2 GHz, then runs the transistor loop from the model's settled state: 20 compared cycles in
-lock, a 100 ps reference step, and 10 more cycles compared with the model's response to the same
-step. Lock and step figures are withheld (printed as ``unsettled_*``) while the phase drifts more
-than 0.4 ps a cycle over the 20 judged cycles.
+loop's hold of 16, schematic. The bench fits the blocks, runs the model's settling run from the
+preset codes with a 1 ns phase error, and times the whole core at the preset code with the PFD
+parked (the hand-over), from an operating point that already has the preset DAC and band codes.
+It then runs the transistor loop from the model's settled state at the handed-over code: 4
+settling cycles, 20 judged cycles in lock, a 100 ps reference step, and 10 more cycles compared
+with the model's response to the same step. Lock and step figures are withheld (printed as
+``unsettled_*``) while the phase drifts more than 0.4 ps a cycle over the 20 judged cycles.
 
 .. list-table::
    :header-rows: 1
@@ -480,68 +502,87 @@ than 0.4 ps a cycle over the 20 judged cycles.
    * - Figure
      - Typical
      - Slow
+     - Fast
      - Limit
    * - Preset band and code (ring run), frequency there
      - 28, 454, +171 ppm
-     - 31, 669, +382 ppm
+     - 31, 669, +189 ppm
+     - 22, 511, -172 ppm
      -
    * - Whole core at the preset code (hand-over)
-     - -2717 ppm, code moved to 463.6
-     - -6229 ppm, code moved to 695.6
+     - -1626 ppm, code 459.8
+     - -1592 ppm, code 675.9
+     - -969 ppm, code 514.4
      -
    * - Phase drift over the 20 judged cycles
-     - 3.2 ps a cycle
-     - 13.6 ps a cycle
+     - 1.20 ps a cycle
+     - 0.90 ps a cycle
+     - 0.30 ps a cycle
      - 0.4 (project row lock_drift)
-   * - Frequency error, 20 cycles (withheld)
-     - 117 ppm
-     - 563 ppm
+   * - Frequency error, 20 cycles
+     - 91 ppm (withheld)
+     - 40 ppm (withheld)
+     - 29 ppm
      - 100 ppm
-   * - Mean phase error, 20 cycles (withheld)
-     - 7.6 ps
-     - 150 ps
+   * - Mean phase error, 20 cycles
+     - 5.2 ps (withheld)
+     - 18.6 ps (withheld)
+     - 4.4 ps
      - 80 ps
+   * - DAC codes in the judged window
+     - 458 to 461
+     - 673 to 674
+     - 513 to 514
+     -
    * - Output cycles per reference cycle
+     - 24 in every cycle
      - 24 in every cycle
      - 24 in every cycle
      - 24
    * - Supply power, 0.5 pF load, logic excluded
      - 8.87 mW
-     - 7.68 mW
+     - 7.74 mW
+     - 10.62 mW
      - 40 mW at typical
    * - Spur (schematic IRO) and the chop's fref/2 line
-     - -41.0 dBc, -43.3 dBc
-     - -26.7 dBc, -30.3 dBc
+     - -43.5 dBc, -57.4 dBc
+     - -51.1 dBc, -57.9 dBc
+     - -43.3 dBc, -56.7 dBc
      - -32 dBc at slow, extracted IRO
-   * - Proportional gain fitted to the step, transistors and model (withheld)
-     - 0.10, 0.35
-     - 0.03, 0.30
+   * - Proportional gain fitted to the step, transistors and model
+     - 0.236, 0.360 (withheld)
+     - 0.330, 0.330 (withheld)
+     - 0.278, 0.321
      - 20 % apart (project row model_kp)
-   * - Step response against the model, rms over 10 cycles (withheld)
-     - 46 %
-     - 54 %
+   * - Step response against the model, rms over 10 cycles
+     - 40.3 % (withheld)
+     - 5.9 % (withheld)
+     - 9.2 %
      - 20 %
    * - CPU of the bench
-     - 4426 s
-     - 4018 s
+     - 4141 s
+     - 3669 s
+     - 5513 s
      -
 
-Neither window had settled, so no lock row is judged and all of them stand in the pending list.
-The whole core runs 2,700 to 6,200 ppm slower than the ring alone at the same code, so the
-hand-over moves the code and the transistor loop then walks away from the model's settled state;
-its response to the step is far weaker than the model's (fitted Kp 0.10 against 0.35 at typical).
-An earlier run of the same bench at typical, with the bias and pump one revision older, held
-76 ppm and 47 ps on a window drifting 1.0 ps a cycle, with a fitted Kp of 0.30 against 0.35.
-``doc/lock_typical.png`` shows that earlier run's 20 cycles. At fast the same CI run drifted
-1.75 ps a cycle (173 ppm and 10.8 ps withheld), drew 10.7 mW, and followed the model's step
-response within 7.9 % (fitted Kp 0.29 against 0.34), in 5497 CPU-s. The transistor acquisition from a 1 ns phase error until settled
-(``make acquisition``) has not been run.
+At fast the window settled, and the lock, lock_phase, model_agreement and model_kp rows are met
+there. At slow the phase ran down by about 1 ps a cycle at a nearly constant DAC code, because
+the ring's out-of-bank capacitor plates still creep and speed it up by some 40 ppm a cycle (the
+design note on plate creep); the step there matched the model's within 5.9 %. At typical the
+integrator stepped by two codes in the last cycles of the window, and the response to the step
+then ran on past the model's. The hand-over now starts from an operating point at the preset
+codes; before that the DAC was still settling from a step of many unary cells through the whole
+run (the design note on the DAC's settling), which the earlier runs read as the whole core running
+2,700 to 6,200 ppm slow. About 1,000 to 2,000 ppm of that gap remain and are not traced.
+``doc/lock_typical.png`` shows an earlier run's 20 cycles at typical. The transistor acquisition
+from a 1 ns phase error until settled (``make acquisition``) has not been run.
 
 CPU time of the benches
 -----------------------
 
 From the CI run of the committed cells (``benches/cpu_table.py`` on its output), 8 cores shared by
-every run.
+every run. The whole run took 99 minutes and 412 CPU-minutes of benches, over the 60 minutes and
+200 CPU-minutes it should take (``ci-time`` in the pending list).
 
 .. list-table::
    :header-rows: 1
@@ -551,34 +592,34 @@ every run.
      - Runs
      - CPU in all
    * - ring (each corner and its two temperature conditions)
-     - 2.5 to 7.5 min
+     - 1.8 to 5.0 min
      - 9
-     - 36 min
+     - 26 min
    * - drift
-     - 3.1 to 5.8 min
+     - 1.7 to 3.6 min
+     - 3
+     - 8 min
+   * - tdc
+     - 3.1 to 4.2 min a sample, 4.5 to 20.0 min a corner
+     - 20 samples and 3 corners
+     - 112 min
+   * - model
+     - 4.2 to 5.6 min
      - 3
      - 14 min
-   * - tdc
-     - 3.4 to 4.0 min a sample, 4.6 to 21.9 min a corner
-     - 20 samples and 3 corners
-     - 124 min
-   * - model
-     - 6.6 to 7.9 min
-     - 3
-     - 21 min
    * - drifted
-     - 10.0 to 13.2 min
+     - 7.5 to 11.0 min
      - 3
-     - 36 min
+     - 29 min
    * - loop
-     - 67.0 (slow), 73.8 (typical), 91.6 (fast) min
+     - 61.1 (slow), 69.0 (typical), 91.9 (fast) min
      - 3
-     - 232 min
+     - 222 min
    * - logic
      - 0.6 min
      - 1
      - 0.6 min
 
-The benches took 462 CPU-minutes and the whole CI run 103 minutes, both well over the project's
-200 CPU-minutes and 60 minutes, and the loop bench's 67 to 92 minutes a corner are over its 30.
-The two planted faults added 328 s of wall time.
+The loop bench's 61 to 92 minutes a corner are over its 30, and the transistor deck costs 85 to
+130 CPU-s a reference cycle with eight runs sharing the machine. The two planted faults added
+308 s of wall time.

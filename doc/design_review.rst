@@ -129,7 +129,9 @@ Findings on the first transistor loop
      - Sense-amplifier flip-flops with static latches, static wrap counters, adc_bridges at 0.3
        and 0.7 of the supply with 5 fF.
      - tdc bench metastability case (project row tdc_metastable, 0 at every corner); loop bench
-       bridges.
+       bridges. The wrap counter still reads a turn off in some periods (figure
+       ``tdc.turn_slips``, 1 or 2 in 5 of 20 mismatch samples), which misses static_phase_error in
+       one sample (pending list).
    * - L4
      - major
      - The logic took the TDC outputs on the edge that changes them.
@@ -146,8 +148,12 @@ Findings on the first transistor loop
      - The lock rows were met on a window that was still moving.
      - The loop bench runs the model's settling run, hands over, judges 20 cycles with a drift
        figure, and withholds lock figures while the drift exceeds 0.4 ps a cycle.
-     - loop bench (project row lock_drift). In the CI run the window still drifted 3.2 ps a cycle at typical and 13.6 at slow,
-       so the lock rows are in the pending list; the long acquisition is not yet run.
+     - loop bench (project row lock_drift). The deck now starts from an operating point at the
+       preset codes, because a DAC step left the ring settling for 150 ns (design note on the
+       DAC's settling). In the CI run the window settled at fast (0.30 ps a cycle); at slow it
+       drifted 0.90 ps a cycle, because the ring's out-of-bank capacitor plates creep (design
+       note on plate creep), and at typical 1.20 ps a cycle after an integrator step, so the lock
+       rows are in the pending list; the long acquisition is not yet run.
    * - L7
      - major
      - measure.settled_cycle took the first run inside the band, and the phase tests could not
@@ -208,7 +214,8 @@ Findings on the first transistor loop
      - major
      - Runs of 16 made the tdc bench too long for CI.
      - The chop hold is a register; the tdc bench uses a hold of 2.
-     - tdc bench CPU time in the datasheet; the hold of 16 at slow and fast is not yet run.
+     - tdc bench CPU time in the datasheet; the hold of 16 ran at slow on the earlier wrap
+       counter (3.10 ps, 950 CPU-s), and the run at fast stopped unfinished after 86 CPU-minutes.
    * - L18
      - minor
      - 10 uA pump steps and a 4-bit Ki mantissa cost bandwidth and peaking margin.

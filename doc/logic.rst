@@ -536,13 +536,13 @@ unmapped cell. It writes ``logic_synth_stat.txt`` in the working folder.
    * - Figure (yosys 0.69, flow/logic_synth.tcl, tt liberty)
      - Value
    * - cells
-     - 9875
+     - 9867
    * - flip-flops
      - 746 (39 on the falling edge), all with an asynchronous reset or set
    * - latches
      - 0
    * - area
-     - 76,600 um\ :sup:`2`
+     - 75,940 um\ :sup:`2`
 
 About half of the area is the sequencer's calibration arithmetic (two static products for Ki
 and the 44-bit divider) and a third the integrator's 18 by 17 bit multiply. No timing has been

@@ -43,13 +43,11 @@ Benches in sign-off
    * - ``loop``
      - every block, the logic in Icarus through d_cosim
      - the model's settling run from preset codes with a 1 ns phase error, the code handed over
-       from a transistor ring run in the loop's conditions, then the transistor loop started in
-       that state; 20 compared cycles in lock give frequency and phase error, drift over the
-       window, the count per cycle, spur with the chop's lines, and power
-   * - ``step``
-     - every block, the logic in Icarus through d_cosim
-     - the same start, then a reference phase step of 100 ps and 10 compared cycles against the
-       model's response to the same step, with the proportional gains fitted to both
+       from a run of the whole core with the PFD parked, from an operating point at the preset
+       codes, then the transistor loop started in that state: 4 settling cycles, 20 judged
+       cycles in lock (frequency and phase error, drift over the window, the count per cycle,
+       spur with the chop's lines, power), then a reference phase step of 100 ps and 10
+       compared cycles against the model's response, with the proportional gains fitted to both
    * - ``logic``
      - the logic (Verilator around the model, and Icarus)
      - the self-checking cases around the model, and the reset test, which checks every
@@ -89,7 +87,8 @@ its result is recorded in the datasheet, failures too.
        transistors
 
 The tdc bench also takes the loop's own chop hold of 16 (``--hold 16``, 33 periods). It needs
-signoff's corner header, and it has not been run at slow and fast yet.
+signoff's corner header. It ran once at slow on the earlier wrap counter (3.10 ps, 950 CPU-s),
+and the run at fast stopped unfinished after 86 CPU-minutes.
 
 The block decks in ``benches/*.sp`` (PFD timing, pump currents and charge, divider ratio and
 mismatch) take their corner from the signoff header, as every bench does.

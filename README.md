@@ -31,27 +31,31 @@ from an extracted layout yet. The runs are single benches of `signoff/comiro.tom
 
 | Row (specification limit) | Typical | Slow | Fast | Run, source |
 |---|---|---|---|---|
-| Lowest frequency (at most 600 MHz) | 400.7 MHz | 312.6 MHz | 535.2 MHz | ring bench, schematic |
-| Highest frequency (at least 1.2 GHz) | 1616 MHz | 1289 MHz | 2043 MHz | ring bench, schematic |
-| Least band overlap (at least 20 %) | 81.0 % | 78.7 % | 83.3 % | ring bench, schematic |
-| Cold lock, worst N (at most 10 us) | 8.17 us | 8.27 us | 8.31 us | model bench, model |
-| Relock from standby (at most 1.5 us, stretch 0.8) | 0.77 us | 0.77 us | 0.79 us | model bench, model |
-| Bandwidth over N (1.5 to 3 MHz) | 1.935 to 2.181 MHz | 1.936 to 2.238 MHz | 1.918 to 2.144 MHz | model bench, model |
-| Peaking (at most 2 dB) | 0.90 dB | 0.94 dB | 0.99 dB | model bench, model |
-| Lock, frequency and phase error (100 ppm, 80 ps) | withheld: the window drifted 3.2 ps a cycle (117 ppm, 7.6 ps) | withheld: 13.6 ps a cycle (563 ppm, 150 ps) | withheld: 1.75 ps a cycle (173 ppm, 10.8 ps) | loop bench in CI, schematic |
-| Model agreement after a 100 ps step (at most 20 %) | withheld: 46 % (fitted Kp 0.10 against 0.35) | withheld: 54 % | withheld: 7.9 % (Kp 0.29 against 0.34) | loop bench in CI, schematic and model |
+| Lowest frequency (at most 600 MHz) | 399.4 MHz | 312.5 MHz | 535.4 MHz | ring bench, schematic |
+| Highest frequency (at least 1.2 GHz) | 1615 MHz | 1289 MHz | 2043 MHz | ring bench, schematic |
+| Least band overlap (at least 20 %) | 81.2 % | 78.7 % | 83.4 % | ring bench, schematic |
+| Cold lock, worst N (at most 10 us) | 8.17 us | 8.23 us | 8.23 us | model bench, model |
+| Relock from standby (at most 1.5 us, stretch 0.8) | 0.75 us | 0.79 us | 0.73 us | model bench, model |
+| Bandwidth over N (1.5 to 3 MHz) | 1.918 to 2.165 MHz | 1.986 to 2.254 MHz | 1.835 to 2.201 MHz | model bench, model |
+| Peaking (at most 2 dB) | 0.91 dB | 0.86 dB | 1.11 dB | model bench, model |
+| Bandwidth calibrated at one temperature end, run at the other (1.5 to 3 MHz, project rows) | 1.757 to 2.384 MHz | 1.784 to 2.481 MHz | 1.671 to 2.436 MHz | drifted bench, model with transistor drift ratios |
+| Lock, frequency and phase error (100 ppm, 80 ps) | withheld: the window drifted 1.20 ps a cycle (91 ppm, 5.2 ps) | withheld: 0.90 ps a cycle (40 ppm, 18.6 ps) | 29 ppm, 4.4 ps (window drift 0.30 ps a cycle) | loop bench in CI, schematic |
+| Model agreement after a 100 ps step (at most 20 %) | withheld: 40.3 % (fitted Kp 0.236 against 0.360) | withheld: 5.9 % (Kp 0.330 against 0.330) | 9.2 % (Kp 0.278 against 0.321) | loop bench in CI, schematic and model |
 | Power at 1.2 GHz (at most 40 mW, typical) | 8.87 mW | | | loop bench in CI, schematic, logic excluded |
-| Static phase error, 20 samples (at most 80 ps) | missed: 539.6 ps in 1 of 20 samples, the others within 60.2 ps (wrap counter miscount) | | | tdc bench, schematic |
-| Reference spur (at most -32 dBc, slow, extracted IRO) | | -26.7 dBc on the schematic, unsettled window | | loop bench; waits for the extracted IRO |
+| Static phase error, 20 samples (at most 80 ps) | missed: 362.9 ps in sample 5, the other 19 within 75.5 ps (wrap counter reads a turn off) | | | tdc bench in CI, schematic |
+| Reference spur (at most -32 dBc, slow, extracted IRO) | | -51.1 dBc on the schematic, unsettled window | | loop bench; waits for the extracted IRO |
 | Jitter (at most 15 ps, slow) | not estimated | | | the noise bench is not built |
 
 The lock figures come from the loop bench in the CI run of the committed cells. The bench
-withholds lock and step figures from a window whose phase still drifts more than 0.4 ps a cycle,
-and no corner's window had settled, so the lock rows stand in `signoff/pending`. The model's 10 us cold lock takes 0.01 s of CPU, against
-about 60 CPU-seconds for each 20 ns reference cycle of the transistor loop. The datasheet
-(`doc/datasheet.rst`) has every figure with its run, the CPU time of each bench and the runs
-outside CI; `doc/model_cold_lock.png` shows a cold lock of the model at typical and
-`doc/tuning_curves.png` the ring's tuning curves at the three corners.
+withholds lock and step figures from a window whose phase still drifts more than 0.4 ps a cycle.
+The window settled at fast, where the lock and model-agreement rows are met. At slow the ring's
+out-of-bank capacitor plates still creep and speed it up through the window, and at typical the
+integrator stepped late in the window, so the lock rows stand in `signoff/pending`. The model's
+10 us cold lock takes about 0.01 s of CPU, against 85 to 130 CPU-seconds for each 20 ns reference
+cycle of the transistor loop on a busy machine. The datasheet (`doc/datasheet.rst`) has every
+figure with its run, the CPU time of each bench and the runs outside CI; `doc/model_cold_lock.png`
+shows a cold lock of the model at typical and `doc/tuning_curves.png` the ring's tuning curves at
+the three corners.
 
 ![ring tuning curves](doc/tuning_curves.png)
 
