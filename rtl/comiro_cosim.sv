@@ -20,7 +20,7 @@
 // With HOLD_CODES set, the DAC and band lines carry the preset codes from time 0 until the
 // controller first runs the ring on them, so the circuit's operating point already has them. A
 // DAC step of several unary cells written just before the ring starts would otherwise leave the
-// DAC's splitter bias settling for some 80 ns (doc/notes/loop-dac-settling.rst).
+// DAC's splitter bias settling for some 150 ns (doc/notes/loop-dac-settling.rst).
 
 `timescale 1ps / 1ps
 
