@@ -43,8 +43,6 @@ CORNERS = {
     "slow_low_passives": ("ss", "low", 125, 1.71),
     "fast_high_passives": ("ff", "high", -40, 1.89),
 }
-MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
-RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 
 
 class DriftError(RuntimeError):

@@ -304,6 +304,12 @@ def _dac_lines(code):
     return [1 if (code >> 5) > line else 0 for line in range(31)] + _bits(code & 31, 5)
 
 
+def line_levels(code, band):
+    """The DAC and band lines' levels at CODE and BAND, as the logic drives them."""
+    names = [f"u{k}" for k in range(31)] + [f"d{k}" for k in range(5)] + [f"b{k}" for k in range(5)]
+    return dict(zip(names, _dac_lines(code) + _bits(band, 5)))
+
+
 def _pwl(levels, vdd):
     """PWL for a logic line that takes LEVELS[i] = (time, 0 or 1) from each time on."""
     start = levels[0][1]

@@ -218,14 +218,6 @@ def reference_pwl(rises, vdd):
     return "pwl(" + " ".join(f"{t:.7e} {v:g}" for t, v in points) + ")"
 
 
-def preset_levels(band, dac):
-    """The DAC and band lines' levels at BAND and DAC, as the logic drives them."""
-    levels = {f"u{k}": int((dac >> 5) > k) for k in range(31)}
-    levels.update({f"d{k}": (dac >> k) & 1 for k in range(5)})
-    levels.update({f"b{k}": (band >> k) & 1 for k in range(5)})
-    return levels
-
-
 def deck(vvp, vdd, rises, t_stop, title, pfd_parked=False, saved=SAVED, held=None):
     """The whole core, logic in d_cosim, from an operating point with the bias already up.
 
@@ -352,13 +344,15 @@ def handover(workdir, vdd, band, code, offset, params):
     Returns the code (with a fraction) that gives N fref in the loop's own conditions, and the
     first feedback edge after the counter's restart with what is needed to move it to another code.
     """
+    import fit
+
     presets = presets_for(band, code, 128, offset)
     ready, restart, release = timeline(workdir, presets)
     rises = reference_edges(ready, restart, release + 1)
     vvp = build_logic(workdir, "handover", presets)
     t_stop = rises[restart] + HANDOVER_STOP
     time_points, waves = run_deck(deck(vvp, vdd, rises, t_stop, "comiro loop hand-over", True,
-                                       held=preset_levels(band, code)), workdir, "handover")
+                                       held=fit.line_levels(code, band)), workdir, "handover")
 
     half = vdd / 2
     fb = measure.crossings(time_points, waves["v(xcore.fb)"], half)
@@ -395,6 +389,8 @@ def run_loop(workdir, vdd, band, code, offset, start_error, state, compared, shi
     Returns the compared reference edges, the phase errors (ps), the output edges, the waves and
     the DAC code of each compared cycle.
     """
+    import fit
+
     whole, fraction = split_code(code)
     presets = presets_for(band, whole, fraction, offset, int_hold, trace=1)
     ready, restart, release = timeline(workdir, presets)
@@ -407,7 +403,7 @@ def run_loop(workdir, vdd, band, code, offset, start_error, state, compared, shi
     vvp = build_logic(workdir, name, presets)
     # two output periods past the last compared edge, so that its cycle can be counted
     time_points, waves = run_deck(deck(vvp, vdd, rises, rises[-1] + 2e-9, f"comiro transistor loop, {name}",
-                                       held=preset_levels(band, whole)), workdir, name)
+                                       held=fit.line_levels(whole, band)), workdir, name)
     half = vdd / 2
     ref = measure.crossings(time_points, waves["v(ref_in)"], half)
     # the first compared edge can follow the counter's restart by a few ns

@@ -204,6 +204,16 @@ class Pump(unittest.TestCase):
 
 
 
+class LineLevels(unittest.TestCase):
+    def test_line_levels(self):
+        levels = fit.line_levels(669, 22)
+        self.assertEqual([levels[f"u{k}"] for k in range(31)], [1] * 20 + [0] * 11)
+        self.assertEqual([levels[f"d{k}"] for k in range(5)], [1, 0, 1, 1, 1])
+        self.assertEqual([levels[f"b{k}"] for k in range(5)], [0, 1, 1, 0, 1])
+        top = fit.line_levels(1023, 31)
+        self.assertTrue(all(top.values()))
+        self.assertFalse(any(fit.line_levels(0, 0).values()))
+
 class PulseShift(unittest.TestCase):
     def test_known_advance(self):
         period = 1e-9

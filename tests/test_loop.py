@@ -190,15 +190,6 @@ class DeckTest(unittest.TestCase):
         self.assertRegex(parked, r"(?m)^r_pfd_en a_pfd_en pfd_en_logic 1000$")
         self.assertRegex(parked, r"(?m)^rpfd_parked pfd_en 0 1000$")
 
-    def test_preset_levels(self):
-        levels = loop.preset_levels(22, 669)
-        self.assertEqual([levels[f"u{k}"] for k in range(31)], [1] * 20 + [0] * 11)
-        self.assertEqual([levels[f"d{k}"] for k in range(5)], [1, 0, 1, 1, 1])
-        self.assertEqual([levels[f"b{k}"] for k in range(5)], [0, 1, 1, 0, 1])
-        top = loop.preset_levels(31, 1023)
-        self.assertTrue(all(top.values()))
-        self.assertFalse(any(loop.preset_levels(0, 0).values()))
-
     def test_held_lines(self):
         text = loop.deck(Path("lock.vvp"), 1.8, self.rises, 300e-9, "test", held={"u0": 1, "d1": 0})
         self.assertRegex(text, r"(?m)^ahold_u0 \[g_u0 d_hold\] l_u0 hold_high$")
