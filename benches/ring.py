@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Oscillator bench: every band at DAC codes 0 and 1023, band overlap, and the preset search."""
+"""Oscillator bench: every band at DAC codes 0 and 1023, band overlap, the preset search, and the
+period's creep after a start or a band change."""
 
 import csv
 import math
@@ -35,6 +36,15 @@ GROUP = 8  # bands a run, so that each run's time step suits its bands
 PULSE = 20e-6  # pump current of the Kp run
 MARGIN = 64  # codes an accepted calibration keeps from either DAC end after drift
 D_MAX = 171  # largest drift in codes that the logic allows by default (MARGIN), so it accepts codes 235 to 788
+CELLS = ("bias", "idac", "ring", "outbuf")
+
+# creep run
+CREEP_WINDOW = 20e-9  # one reference cycle
+CREEP_STOP = 300e-9
+CREEP_CHANGE = 100e-9  # band change of a creep run that starts on another band
+CREEP_STEPS = 50  # time steps a period at the guessed 1 GHz, near the loop bench's 50 at 1.2 GHz
+CREEP_SHARE = 0.8  # share of a window that its timed periods span at the guessed frequency
+CREEP_FIRST = 40e-9  # window compared with the last one, from the start or from the band change
 
 
 class RingError(RuntimeError):
@@ -152,6 +162,37 @@ def estimate_segments(f_0, f_15, f_16, f_31):
 
     return [1.0 / (period(band, 0, half - 1, f_0, f_15) if band < half else
                    period(band, half, BANDS - 1, f_16, f_31)) for band in range(BANDS)]
+
+
+def window_periods(found, starts, counts, key="cw"):
+    """Mean period (s) of each creep window: KEYk a is its first timed edge, and KEYk d spans COUNTS[k]
+    periods from there."""
+    periods = []
+    for index, (start, count) in enumerate(zip(starts, counts)):
+        names = (f"{key}{index}a", f"{key}{index}d")
+        if any(name not in found for name in names):
+            raise RingError(f"creep window at {start * 1e9:.0f} ns: measures are missing")
+        first, span = (found[name] for name in names)
+        if not (math.isfinite(first) and math.isfinite(span)) or not start < first or not span > 0 or count < 1:
+            raise RingError(f"creep window at {start * 1e9:.0f} ns: first edge {first!r} s, span {span!r} s")
+        periods.append(span / count)
+    return periods
+
+
+def creep_ppm(starts, periods, first):
+    """Change of the period from the window that starts at FIRST (s) to the last window, in ppm."""
+    if len(starts) != len(periods) or len(periods) < 2:
+        raise RingError("creep needs a period for every window, and two windows at least")
+    matches = [index for index, start in enumerate(starts) if abs(start - first) < 1e-12]
+    if not matches or matches[0] == len(starts) - 1:
+        raise RingError(f"no creep window starts at {first * 1e9:.0f} ns ahead of the last")
+    try:
+        reference, last = float(periods[matches[0]]), float(periods[-1])
+    except (TypeError, ValueError):
+        raise RingError("creep periods must be numbers") from None
+    if not all(math.isfinite(value) and value > 0 for value in (reference, last)):
+        raise RingError("creep periods must be positive numbers")
+    return 1e6 * (last / reference - 1.0)
 
 
 # testbench
@@ -472,6 +513,34 @@ def kp(band, code, workdir, current=PULSE, width=1e-9, guess=1.2e9):
     return freq, sum(shifts) / len(shifts) / width, still["r0s0vc"]
 
 
+def creep(band, code, workdir, first_band=None, guess=1.0e9):
+    """(window starts, mean periods, creep in ppm) of the ring held at BAND and CODE.
+
+    The ring starts on FIRST_BAND, when given, and steps to BAND at CREEP_CHANGE. The creep
+    compares the window CREEP_FIRST after the start or the change with the last window.
+    """
+    change = 0.0 if first_band is None else CREEP_CHANGE
+    run = plan([(band, code)], [guess], CREEP_STEPS / STEPS * guess)
+    segment = run["segments"][0]
+    segment.update(stop=CREEP_STOP + CREEP_WINDOW, measure=0.6e-9)
+    if first_band is not None:
+        run["segments"] = [dict(segment, band=first_band, stop=change), dict(segment, start=change, measure=change)]
+    starts = [change + CREEP_WINDOW * index for index in range(1, 64)
+              if change + CREEP_WINDOW * (index + 1) <= CREEP_STOP + 1e-12]
+    counts = [max(1, int(CREEP_SHARE * CREEP_WINDOW * guess))] * len(starts)
+    # The span is measured as one interval, because ngspice keeps an edge's time to 7 digits, 0.1 ps
+    # or some 8 ppm of a window.
+    run["measures"] = [line for index, (start, count) in enumerate(zip(starts, counts))
+                       for line in (f"meas tran cw{index}a when {PROBE}={LEVEL:g} rise=2 td={start:.6g}",
+                                    f"meas tran cw{index}d trig {PROBE} val={LEVEL:g} rise=2 td={start:.6g} "
+                                    f"targ {PROBE} val={LEVEL:g} rise={2 + count} td={start:.6g}")]
+    vdd = spice.supply()
+    name = f"creep_{band}_{code}" + ("" if first_band is None else f"_from_{first_band}")
+    found = spice.measures(spice.run(session([run], vdd, f"ring {name}"), workdir, name))
+    periods = window_periods(found, starts, counts)
+    return starts, periods, creep_ppm(starts, periods, change + CREEP_FIRST)
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -481,6 +550,14 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     arguments = sys.argv[1:]
     try:
+        if "--corner" in arguments[:-1]:
+            # a run outside signoff, with the corner's header and cells written into the work folder
+            index = arguments.index("--corner")
+            name = arguments[index + 1]
+            del arguments[index:index + 2]
+            header, netlist, conditions = spice.outside_signoff(name, CELLS, workdir)
+            os.environ.update(SIGNOFF_HEADER=str(header.resolve()), SIGNOFF_NETLIST=str(netlist.resolve()),
+                              SIGNOFF_VDD=str(conditions["vdd"]), SIGNOFF_CORNER=name)
         if arguments[:1] == ["preset"] and len(arguments) == 2:
             band, code, freq = preset(float(arguments[1]), workdir)
             print(f"band = {band}\ncode = {code}\nfreq_mhz = {freq / 1e6:.3f}")
@@ -489,8 +566,17 @@ def main():
             freq, gain, vctrl = kp(int(arguments[1]), int(arguments[2]), workdir)
             print(f"freq_mhz = {freq / 1e6:.3f}\nkp = {gain:.4f}\nkp_per_ua = {gain / (PULSE * 1e6):.5f}\nvctrl = {vctrl:.3f}")
             return 0
+        if arguments[:1] == ["creep"] and len(arguments) in (3, 4):
+            first_band = int(arguments[3]) if len(arguments) == 4 else None
+            starts, periods, ppm = creep(int(arguments[1]), int(arguments[2]), workdir, first_band)
+            for start, period in zip(starts, periods):
+                print(f"{start * 1e9:5.0f} ns  {period * 1e12:9.3f} ps  {1e6 * (period / periods[-1] - 1):+8.1f} ppm",
+                      file=sys.stderr)
+            print(f"period_ps = {periods[-1] * 1e12:.3f}\ncreep_ppm = {ppm:.1f}\ncpu_s = {cpu_seconds():.0f}")
+            return 0
         if arguments:
-            print("usage: ring.py [preset HZ | kp BAND CODE]", file=sys.stderr)
+            print("usage: ring.py [preset HZ | kp BAND CODE | creep BAND CODE [FIRST_BAND]] [--corner NAME]",
+                  file=sys.stderr)
             return 2
     except (SpiceError, RingError, ValueError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)

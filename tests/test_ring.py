@@ -167,6 +167,64 @@ class AcceptTest(unittest.TestCase):
         self.assertEqual(lines[31:], [1, 0, 1, 0, 0])
 
 
+class CreepTest(unittest.TestCase):
+    starts = [20e-9, 40e-9, 60e-9, 80e-9]
+
+    @staticmethod
+    def measures(periods, count=16, key="cw"):
+        found = {}
+        for index, period in enumerate(periods):
+            first = (21 + 20 * index) * 1e-9
+            found[f"{key}{index}a"], found[f"{key}{index}d"] = first, count * period
+        return found
+
+    def test_window_periods(self):
+        periods = [833e-12, 832e-12, 831.5e-12, 831.4e-12]
+        measured = ring.window_periods(self.measures(periods), self.starts, [16] * 4)
+        for value, expected in zip(measured, periods):
+            self.assertAlmostEqual(value / expected, 1.0, places=12)
+
+    def test_window_count_is_used(self):
+        measured = ring.window_periods(self.measures([1e-9] * 4, count=8), self.starts, [16] * 4)
+        self.assertAlmostEqual(measured[0], 0.5e-9, delta=1e-18)
+
+    def test_bad_windows(self):
+        good = self.measures([833e-12] * 4)
+        swapped = dict(good, cw2d=-good["cw2d"])
+        missing = {key: value for key, value in good.items() if key != "cw3d"}
+        early = dict(good, cw1a=10e-9)
+        for name, found in (("swapped edges", swapped), ("missing measure", missing), ("edge before the window", early),
+                            ("not a number", dict(good, cw0d=math.nan)), ("empty", {})):
+            with self.subTest(name):
+                with self.assertRaises(RingError):
+                    ring.window_periods(found, self.starts, [16] * 4)
+
+    def test_creep_known_answer(self):
+        periods = [834e-12, 833e-12, 832.5e-12, 832e-12]
+        self.assertAlmostEqual(ring.creep_ppm(self.starts, periods, 40e-9), 1e6 * (832 / 833 - 1), places=6)
+        self.assertAlmostEqual(ring.creep_ppm(self.starts, periods, 20e-9), 1e6 * (832 / 834 - 1), places=6)
+
+    def test_creep_sign(self):
+        falling = [834e-12, 833e-12, 832.5e-12, 832e-12]
+        self.assertLess(ring.creep_ppm(self.starts, falling, 40e-9), -1000)
+        self.assertGreater(ring.creep_ppm(self.starts, falling[::-1], 40e-9), 600)
+
+    def test_bad_creep(self):
+        periods = [834e-12, 833e-12, 832.5e-12, 832e-12]
+        bad = {
+            "no window there": (self.starts, periods, 50e-9),
+            "last window": (self.starts, periods, 80e-9),
+            "lengths differ": (self.starts, periods[:3], 40e-9),
+            "one window": (self.starts[:1], periods[:1], 20e-9),
+            "zero period": (self.starts, periods[:3] + [0.0], 40e-9),
+            "garbled": (self.starts, periods[:3] + ["x"], 40e-9),
+        }
+        for name, arguments in bad.items():
+            with self.subTest(name):
+                with self.assertRaises(RingError):
+                    ring.creep_ppm(*arguments)
+
+
 class SweepCaseTest(unittest.TestCase):
     """A typical-corner sweep written by the bench, with the figures it printed."""
 

@@ -424,5 +424,51 @@ class Waveforms(unittest.TestCase):
             tdc.wire_loads({"no_such_net"})
 
 
+def gate_areas(text, subckt):
+    """Gate area (W x L, um2) that each net of SUBCKT drives, from a SPICE netlist."""
+    body = None
+    areas = {}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1] == subckt:
+            body = True
+        elif words[0].lower() == ".ends" and body:
+            return areas
+        elif body and words[0].lower().startswith("x") and "sky130_fd_pr__" in line:
+            size = dict(word.split("=") for word in words if "=" in word)
+            areas[words[2]] = areas.get(words[2], 0.0) + float(size["w"]) * float(size["l"])
+    raise ValueError(f"no complete subcircuit {subckt}")
+
+
+class WrapCounterLoads(unittest.TestCase):
+    def test_known_netlist(self):
+        text = "\n".join([
+            ".subckt two a b vdd vss",
+            "xp b a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
+            "xn b a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  $ minimum",
+            "xd vss b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1",
+            ".ends two",
+        ])
+        areas = gate_areas(text, "two")
+        self.assertAlmostEqual(areas["a"], 1.26 * 0.15)
+        self.assertAlmostEqual(areas["b"], 1.0)
+
+    def test_missing_or_open_subcircuit_fails(self):
+        with self.assertRaises(ValueError):
+            gate_areas(".subckt other a\n.ends other\n", "two")
+        with self.assertRaises(ValueError):
+            gate_areas(".subckt two a\nxp a a a a sky130_fd_pr__pfet_01v8 w=1 l=1\n", "two")
+
+    def test_every_count_bit_drives_the_same_gates(self):
+        # a lighter or heavier bit moves its own race with the sampling instant
+        areas = gate_areas((ROOT / "cells" / "wrap_counter.spice").read_text(), "wrap_counter")
+        for side in "fb":
+            loads = [areas.get(f"{side}j{bit}", 0.0) for bit in range(tdc.COUNT_BITS)]
+            self.assertGreater(min(loads), 0.0)
+            self.assertAlmostEqual(max(loads), min(loads), places=6, msg=f"{side}: {loads}")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -80,4 +80,5 @@ The tdc bench through signoff at typical (schematic, 20 mismatch samples with si
 which are not the ones of the runs above) still found turn slips with this cell: one or two in
 samples 5, 9, 12, 13 and 14. Sample 5 read a zero 362.9 ps off, the other 19 samples lie within
 75.5 ps, and the earlier cell had one sample out of 20 as well. So a second path remains by which a
-wrap near the sampling instant is counted on the wrong side of it. We have not traced it yet.
+wrap near the sampling instant is counted on the wrong side of it. It was the unequal load of the
+count bits, traced in the note "Wrap counter: count bits with unequal loads".
