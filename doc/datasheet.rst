@@ -136,11 +136,11 @@ Summary
 Oscillator
 ----------
 
-Run: the ring bench in the CI run of the committed cells (``signoff sim signoff/comiro.toml ring
---corner C`` with its ``at`` conditions), schematic. The bench sweeps every band at codes 0 and
-1023 and prints the least overlap of adjacent bands as a share of the narrower one. The ring
-currents and the two rows with shifted passives come from the block benches of the crossings, run
-before the pump's bias mix changed.
+Run: the ring bench on the committed cells (``signoff sim signoff/comiro.toml ring --corner C``
+with its ``at`` conditions), schematic. The bench sweeps every band at codes 0 and 1023 and prints
+the least overlap of adjacent bands as a share of the narrower one. The ring currents and the two
+rows with shifted passives come from the block benches of the crossings, run on the earlier band
+bank, whose out-of-bank plates were held by a follower alone.
 
 .. list-table::
    :header-rows: 1
@@ -153,68 +153,68 @@ before the pump's bias mix changed.
      - Ring current
      - CPU
    * - typical
-     - 399.4 MHz
-     - 1615 MHz
-     - 81.2 %
-     - 6.14 %
+     - 398.9 MHz
+     - 1621 MHz
+     - 81.0 %
+     - 6.46 %
      - 0.97 to 1.59 mA
-     - 110 s
+     - 97 s
    * - typical, -40 °C, 1.71 V
-     - 360.3 MHz
-     - 1605 MHz
-     - 80.9 %
-     - 7.06 % (over 7 %)
-     - 
-     - 195 s
+     - 361.0 MHz
+     - 1611 MHz
+     - 81.5 %
+     - 6.92 %
+     -
+     - 122 s
    * - typical, 125 °C, 1.71 V
      - 415.5 MHz
-     - 1485 MHz
-     - 81.6 %
-     - 5.44 %
-     - 
-     - 122 s
+     - 1486 MHz
+     - 81.7 %
+     - 5.57 %
+     -
+     - 83 s
    * - slow
-     - 312.5 MHz
-     - 1289 MHz
-     - 78.7 %
-     - 6.73 %
+     - 312.4 MHz
+     - 1288 MHz
+     - 79.8 %
+     - 6.39 %
      - 0.84 to 1.40 mA
-     - 105 s
+     - 98 s
    * - slow, -40 °C, 1.71 V (crossing)
-     - 262.9 MHz
-     - 1340 MHz
-     - 78.7 %
-     - 8.55 % (over 7 %)
+     - 263.0 MHz
+     - 1350 MHz
+     - 79.9 %
+     - 8.00 % (over 7 %)
      - 0.69 to 1.18 mA
-     - 196 s
+     - 109 s
    * - slow, 125 °C, 1.71 V
-     - 312.5 MHz
-     - 1289 MHz
-     - 78.7 %
-     - 6.73 %
-     - 
-     - 153 s
+     - 312.4 MHz
+     - 1288 MHz
+     - 79.8 %
+     - 6.39 %
+     -
+     - 87 s
    * - fast
-     - 535.4 MHz
-     - 2043 MHz
-     - 83.4 %
-     - 5.56 %
+     - 535.5 MHz
+     - 2046 MHz
+     - 81.4 %
+     - 6.28 %
      - up to 1.91 mA
-     - 261 s
+     - 301 s
    * - fast, -40 °C, 1.71 V
      - 499.5 MHz
-     - 1903 MHz
-     - 83.6 %
-     - 5.62 %
-     - 
-     - 297 s
+     - 1910 MHz
+     - 82.4 %
+     - 6.36 %
+     -
+     - 181 s
    * - fast, 125 °C, 1.71 V (crossing)
-     - 560.0 MHz
-     - 1731 MHz
-     - 84.1 %
-     - 4.50 %
-     - 
-     - 119 s
+     - 559.9 MHz
+     - 1732 MHz
+     - 81.8 %
+     - 5.24 %
+     -
+     - 112 s
    * - ss with low passives (crossing)
      - 492.0 MHz
      - 1574 MHz
@@ -231,10 +231,17 @@ before the pump's bias mix changed.
      - 419 s
 
 The range and overlap hold at every corner and crossing. The largest band step exceeds the
-plan's 7 % when cold, by a little at typical and most with slow transistors or high passives,
-where the top bands' capacitance is a larger share of the stage load (project row band_step_temp,
-pending). The tuning curves are in
-``doc/tuning_curves.png``.
+plan's 7 % when cold with slow transistors or high passives, where the top bands' capacitance is a
+larger share of the stage load (project row band_step_temp, pending at slow). The tuning curves
+are in ``doc/tuning_curves.png``.
+
+An out-of-bank capacitor's bottom plate is held at vdd through a resistor of 4 ns over its
+capacitance. Run: the creep bench (``signoff sim signoff/comiro.toml creep --corner C``,
+schematic), the ring started on band 31 at code 670 with all five capacitors out. The period moves
+by 12, -0.9 and -8.4 ppm from 40 to 280 ns after the start at slow, typical and fast (project row
+ring_creep, at most 50 ppm either way; 116, 138 and 219 CPU-s). With the follower alone it moved
+by -841 ppm at slow (doc/notes/loop-plate-creep.rst). The plates swing up to vdd + 0.57 V, which
+an off band switch sees between drain and gate (2.46 V at fast, above the 1.8 V devices' rating).
 
 The DAC's binary section is fed from the next unary unit, so it is monotonic by construction.
 Run: ``make idac-mismatch`` (20 samples, seeds 1 to 20, typical, schematic, 4 CPU-minutes). The
@@ -257,19 +264,19 @@ rises about 45 % from -40 to 125 °C and makes up for the ring's gain at a held 
      - Slow
      - Fast
    * - Least distance to a DAC end after drift (project row, at least 64 codes)
-     - 97.4 codes
-     - -68.1 codes (missed)
-     - -8.2 codes (missed)
+     - 95.2 codes
+     - -62.2 codes (missed)
+     - -10.9 codes (missed)
    * - Largest drift
-     - -137 codes (4.9 %)
-     - +341 codes (-11.7 %)
-     - -245 codes (8.7 %)
+     - +140 codes (4.9 %)
+     - +335 codes (-11.6 %)
+     - -246 codes (8.6 %)
    * - Kp, 125 °C over -40 °C, 1.2 GHz and 600 MHz
-     - 0.91, 1.08
-     - 0.89, 1.08
-     - 0.95, 1.10
+     - 0.92, 1.07
+     - 0.89, 1.09
+     - 0.96, 1.10
    * - DAC gain, 125 °C over -40 °C
-     - 0.81
+     - 0.79
      - 0.81
      - 0.83
    * - IRO frequency, 125 °C over -40 °C
@@ -277,21 +284,21 @@ rises about 45 % from -40 to 125 °C and makes up for the ring's gain at a held 
      - 1.14
      - 1.05
    * - CPU
-     - 214 s
-     - 104 s
-     - 162 s
+     - 268 s
+     - 82 s
+     - 204 s
 
 At slow and fast the low bands drift beyond the margin. The DAC floor had to come down to reach
 both ends of the range, so the low bands run on little current, and the top bands drift the other
 way, so no mix of the two bias currents mends both. With the pump on the DAC's own mix, Kp fell
 to 0.72 of its cold value at 1.2 GHz, because the ring tail's gm/I falls with temperature. The
-rows above come from the CI run of the committed cells, with the pump's own mix
-(doc/notes/drift-kp-temperature.rst), except the largest drift, which is from the run before it.
+rows above come from ``signoff sim`` of the drift bench on the committed cells, with the pump's own
+mix (doc/notes/drift-kp-temperature.rst) and the resistive plate hold.
 
 Run: ``signoff sim signoff/comiro.toml drifted --corner C``, model with the drift ratios measured
 at that corner. Calibrated at one temperature end and run at the other, the bandwidth spans
-1.757 to 2.384 MHz with 0.98 dB of peaking at typical (685 CPU-s), 1.784 to 2.481 MHz with
-0.99 dB at slow and 1.671 to 2.436 MHz with 1.18 dB at fast, inside the 1.5 to 3 MHz of the
+1.786 to 2.357 MHz with 0.97 dB of peaking at typical (663 CPU-s), 1.808 to 2.475 MHz with
+0.97 dB at slow (514 CPU-s) and 1.813 to 2.445 MHz with 1.02 dB at fast (674 CPU-s), inside the 1.5 to 3 MHz of the
 specification's bandwidth rows (project rows ``drift_bandwidth_min``, ``drift_bandwidth_max`` and
 ``drift_peaking``). With the pump on the DAC's mix the same run gave 1.429 to 3.09 MHz at typical.
 
@@ -362,40 +369,42 @@ is within 3 %; at code 16 the mean is -0.61 % and the standard deviation 1.23 %,
 IRO-TDC
 -------
 
-Run: the tdc bench in the CI run of the committed cells (``python3 benches/tdc.py`` at each
-corner with signoff's headers, and the 20 mismatch samples with signoff's seeds at typical),
-schematic. The TDC runs chopped with a hold of 2: two offsets, a masked swap, and both orders,
-from a clean 1.2 GHz clock through two kit inverters.
+Run: the tdc bench (``python3 benches/tdc.py`` with signoff's headers, and the 20 mismatch samples
+with signoff's seeds at typical), schematic. The TDC runs chopped with a hold of 2: two offsets, a
+masked swap, and both orders, from a clean 1.2 GHz clock through two kit inverters. The typical
+column is from ``signoff sim signoff/comiro.toml tdc --corner typical`` on the present wrap counter,
+whose count bits carry equal loads. The slow and fast columns are from the CI run of the earlier
+wrap counter (one majority input more on bit 0), and the CI run of the present cells repeats them.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Typical
-     - Slow
-     - Fast
+     - Slow (earlier counter)
+     - Fast (earlier counter)
    * - IRO frequency, both directions
      - 1008 MHz
      - 815 MHz
      - 1221 MHz
    * - Zero from the IRO's unquantised phase
-     - 2.4 ps
+     - 3.0 ps
      - 33.8 ps
      - 8.7 ps
    * - Zero from the integer codes
-     - 6.2 ps
+     - 34.5 ps
      - 38.4 ps
      - 19.6 ps
    * - LSB, from the sweep
-     - 30.7 ps
+     - 44.1 ps
      -
      -
    * - Dead zone, from the sweep
-     - 10.7 ps
+     - 0 ps
      -
      -
    * - Two-point zero against the sweep's zero
-     - 1.5 ps
+     - 45.0 ps
      -
      -
    * - Sampler aperture skew
@@ -407,24 +416,33 @@ from a clean 1.2 GHz clock through two kit inverters.
      - 0
      - 0
    * - Readings half a turn or more off the IRO's phase (``turn_slips``)
-     - 0
+     - 1
      - 0
      - 0
    * - Code error of the first period after a swap (masked)
-     - 25 LSB
+     - 35 LSB
      - 32 LSB
      - 24.5 LSB
    * - CPU
-     - 1043 s
+     - 1036 s
      - 273 s
      - 1198 s
 
-Over the 20 mismatch samples the IRO's own zero lies within 47.4 ps, and the direction mismatch
-reaches 4.6 %. The zero from the integer codes, which is what the logic integrates and what
-``tdc.phase_error_ps`` reports, lies within 75.5 ps in 19 samples and reads 362.9 ps in sample 5,
-so the row is missed. The wrap counter still read a turn off in samples 5, 9, 12, 13 and 14 (one
-or two readings each), after its backward counter was clocked like the forward one (the design
-note on the wrap counter's read skew). Each sample costs 185 to 253 CPU-s.
+At typical the sweep read an LSB of 44.1 ps and a zero 42 ps from the two-point zero, against
+30.7 ps and 1.5 ps on the earlier counter, although the change did not touch the IRO. The IRO's
+own phase steps moved by up to 1.5 LSB between the two runs, and the sweep's time step (about 46 ps
+at the median) is as large as the LSB, so we read this as the sweep's resolution and not the
+circuit. We have not proved it. The plain run at typical had one turn slip, a backward wrap 64.5 ps
+after the reference edge that the taps showed and the counts did not.
+
+Over the 20 mismatch samples the IRO's own zero lies within 35.0 ps, and the direction mismatch
+reaches 4.7 %. The zero from the integer codes, which is what the logic integrates and what
+``tdc.phase_error_ps`` reports, lies within 47.0 ps in 19 samples and reads 91.4 ps in sample 19,
+so the row is missed. Sample 19 lost a forward count inside a period, where the IRO turned back
+245 ps after a wrap and left a runt on ``p0`` that the forward counter's clock did not follow,
+while the backward counter took the return (the design note on the wrap counter's bit loads).
+Sample 6 read one slip at a backward wrap 12 ps past the taps' instant and still gave 21.1 ps.
+Each sample costs 160 to 204 CPU-s.
 
 The controller's reference-to-enable and mid-to-enable delays now match within 6 ps at typical
 (435 and 429 to 431 ps rising), 9 ps at slow and 7 ps at fast, against 585 and 453 to 639 ps in
@@ -436,8 +454,8 @@ Loop model
 The model bench fits the blocks at the corner, then runs the Verilated logic at every even N from
 12 to 24: cold lock from reset, relock from standby, and bandwidth and peaking with one count
 added to and taken from each of the five calibration counts. Runs: ``signoff sim
-signoff/comiro.toml model --corner C``; the figures below are from the CI run of the committed
-cells.
+signoff/comiro.toml model --corner C``; the figures below are from ``signoff sim`` of the
+committed cells.
 
 .. list-table::
    :header-rows: 1
@@ -447,31 +465,31 @@ cells.
      - Slow
      - Fast
    * - Cold lock, worst N
-     - 8.17 us (N 22)
-     - 8.23 us (N 22)
-     - 8.23 us (N 24)
+     - 8.27 us (N 22)
+     - 8.25 us (N 12)
+     - 8.25 us (N 20)
    * - Relock, worst N
+     - 0.75 us (N 20)
+     - 0.77 us (N 12)
      - 0.75 us (N 14)
-     - 0.79 us (N 12)
-     - 0.73 us (N 12)
    * - Bandwidth
-     - 1.918 to 2.165 MHz
-     - 1.986 to 2.254 MHz
-     - 1.835 to 2.201 MHz
+     - 1.923 to 2.192 MHz
+     - 1.997 to 2.245 MHz
+     - 1.930 to 2.217 MHz
    * - Peaking
+     - 0.93 dB
+     - 0.84 dB
      - 0.91 dB
-     - 0.86 dB
-     - 1.11 dB
    * - Phase drift over the judged window, cold lock
-     - -0.017 ps/cycle
-     - -0.012 ps/cycle
-     - -0.015 ps/cycle
+     - -0.016 ps/cycle
+     - -0.016 ps/cycle
+     - -0.013 ps/cycle
    * - CPU of the bench (fits and every model run)
-     - 274 s
-     - 249 s
-     - 335 s
+     - 385 s
+     - 352 s
+     - 460 s
 
-A 10 us cold lock takes 0.006 to 0.011 s of CPU in the model, against about 60 CPU-s for each reference
+A 10 us cold lock takes 0.009 to 0.017 s of CPU in the model, against about 60 CPU-s for each reference
 cycle (20 ns) of the transistor loop, some 3,000 CPU-s a microsecond.
 
 Logic
@@ -486,7 +504,7 @@ or set, and no latch (``make synth-logic``, Yosys); it has not been through the 
 Lock at 1.2 GHz
 ---------------
 
-Run: the loop bench in ``signoff run signoff/comiro.toml`` (the CI run of the committed cells),
+Run: the loop bench on the committed cells (``signoff sim signoff/comiro.toml loop --corner C``),
 every block on transistors and the logic in Icarus through d_cosim, N = 24, chopped with the
 loop's hold of 16, schematic. The bench fits the blocks, runs the model's settling run from the
 preset codes with a 1 ns phase error, and times the whole core at the preset code with the PFD
@@ -505,34 +523,34 @@ with the model's response to the same step. Lock and step figures are withheld (
      - Fast
      - Limit
    * - Preset band and code (ring run), frequency there
-     - 28, 454, +171 ppm
-     - 31, 669, +189 ppm
-     - 22, 511, -172 ppm
+     - 28, 415, +123 ppm
+     - 31, 664, -52 ppm
+     - 22, 496, +122 ppm
      -
    * - Whole core at the preset code (hand-over)
-     - -1626 ppm, code 459.8
-     - -1592 ppm, code 675.9
-     - -969 ppm, code 514.4
+     - -3741 ppm, code 428.3
+     - -3072 ppm, code 677.5
+     - -1917 ppm, code 502.7
      -
    * - Phase drift over the 20 judged cycles
-     - 1.20 ps a cycle
-     - 0.90 ps a cycle
-     - 0.30 ps a cycle
+     - 1.51 ps a cycle
+     - 1.16 ps a cycle
+     - 0.40 ps a cycle
      - 0.4 (project row lock_drift)
    * - Frequency error, 20 cycles
-     - 91 ppm (withheld)
-     - 40 ppm (withheld)
-     - 29 ppm
+     - 47 ppm (withheld)
+     - 46 ppm (withheld)
+     - 60 ppm
      - 100 ppm
    * - Mean phase error, 20 cycles
-     - 5.2 ps (withheld)
-     - 18.6 ps (withheld)
-     - 4.4 ps
+     - 32.5 ps (withheld)
+     - 6.4 ps (withheld)
+     - 6.7 ps
      - 80 ps
    * - DAC codes in the judged window
-     - 458 to 461
-     - 673 to 674
-     - 513 to 514
+     - 427 to 428
+     - 675 to 676
+     - 501 to 502
      -
    * - Output cycles per reference cycle
      - 24 in every cycle
@@ -540,48 +558,52 @@ with the model's response to the same step. Lock and step figures are withheld (
      - 24 in every cycle
      - 24
    * - Supply power, 0.5 pF load, logic excluded
-     - 8.87 mW
+     - 8.84 mW
      - 7.74 mW
-     - 10.62 mW
+     - 10.61 mW
      - 40 mW at typical
    * - Spur (schematic IRO) and the chop's fref/2 line
-     - -43.5 dBc, -57.4 dBc
-     - -51.1 dBc, -57.9 dBc
-     - -43.3 dBc, -56.7 dBc
+     - -35.9 dBc, -52.5 dBc
+     - -43.2 dBc, -64.7 dBc
+     - -44.3 dBc, -65.5 dBc
      - -32 dBc at slow, extracted IRO
    * - Proportional gain fitted to the step, transistors and model
-     - 0.236, 0.360 (withheld)
-     - 0.330, 0.330 (withheld)
-     - 0.278, 0.321
+     - 0.322, 0.354 (withheld)
+     - 0.248, 0.336 (withheld)
+     - 0.298, 0.307
      - 20 % apart (project row model_kp)
    * - Step response against the model, rms over 10 cycles
-     - 40.3 % (withheld)
-     - 5.9 % (withheld)
-     - 9.2 %
+     - 27.6 % (withheld)
+     - 12.2 % (withheld)
+     - 5.7 %
      - 20 %
    * - CPU of the bench
-     - 4141 s
-     - 3669 s
-     - 5513 s
+     - 4657 s
+     - 4197 s
+     - 6249 s
      -
 
-At fast the window settled, and the lock, lock_phase, model_agreement and model_kp rows are met
-there. At slow the phase ran down by about 1 ps a cycle at a nearly constant DAC code, because
-the ring's out-of-bank capacitor plates still creep and speed it up by some 40 ppm a cycle (the
-design note on plate creep); the step there matched the model's within 5.9 %. At typical the
-integrator stepped by two codes in the last cycles of the window, and the response to the step
-then ran on past the model's. The hand-over now starts from an operating point at the preset
-codes; before that the DAC was still settling from a step of many unary cells through the whole
-run (the design note on the DAC's settling), which the earlier runs read as the whole core running
-2,700 to 6,200 ppm slow. About 1,000 to 2,000 ppm of that gap remain and are not traced.
+At fast the window settled (0.3994 ps a cycle against the 0.4 of the row), and the lock, lock_phase,
+model_agreement and model_kp rows are met there. With the out-of-bank plates held through
+resistors, the slow window no longer runs down steadily.
+Its phase error wanders between -14 and +21 ps with the DAC dithering between two codes, and the
+slope over the 20 judged cycles is 1.16 ps a cycle, so the figures are still withheld. At typical
+the phase error rose from 0.8 to 48 ps over the first 20 compared cycles while the TDC read 0 to 2,
+which fits a ring that still speeds up by some 20 ppm a cycle in the core. The hand-over also
+found the whole core 3,741 ppm slower than the ring bench's run at the same code (3,072 ppm at
+slow), against about 1,800 ppm on the earlier band bank, and the ring alone holds its period within
+12 ppm from 40 ns on. So something in the core, not in the ring's bank, still settles through the
+run. It is not traced yet. Every TDC reading that the logic took as valid lay between -1 and +3 codes
+at typical and slow, so no turn slip reached the integrator.
 ``doc/lock_typical.png`` shows an earlier run's 20 cycles at typical. The transistor acquisition
-from a 1 ns phase error until settled (``make acquisition``) has not been run.
+from a 1 ns phase error until settled (``make acquisition``) has not been run to its end.
 
 CPU time of the benches
 -----------------------
 
-From the CI run of the committed cells (``benches/cpu_table.py`` on its output), 8 cores shared by
-every run. The whole run took 99 minutes and 412 CPU-minutes of benches, over the 60 minutes and
+From the CI run of the cells before the resistive plate hold and the equal bit loads
+(``benches/cpu_table.py`` on its output), 8 cores shared by every run. The creep bench, added since,
+takes 2 to 4 CPU-minutes a corner. The whole run took 99 minutes and 412 CPU-minutes of benches, over the 60 minutes and
 200 CPU-minutes it should take (``ci-time`` in the pending list).
 
 .. list-table::

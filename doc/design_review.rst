@@ -129,9 +129,10 @@ Findings on the first transistor loop
      - Sense-amplifier flip-flops with static latches, static wrap counters, adc_bridges at 0.3
        and 0.7 of the supply with 5 fF.
      - tdc bench metastability case (project row tdc_metastable, 0 at every corner); loop bench
-       bridges. The wrap counter still reads a turn off in some periods (figure
-       ``tdc.turn_slips``, 1 or 2 in 5 of 20 mismatch samples), which misses static_phase_error in
-       one sample (pending list).
+       bridges. The wrap counter's bits now carry equal loads (design note on its bit loads), and
+       ``tdc.turn_slips`` is 0 in 18 of 20 mismatch samples at typical. Sample 19 loses a forward
+       count on a runt of ``p0`` when the IRO turns back just after a wrap, which misses
+       static_phase_error there (91.4 ps, pending list).
    * - L4
      - major
      - The logic took the TDC outputs on the edge that changes them.
@@ -150,9 +151,11 @@ Findings on the first transistor loop
        figure, and withholds lock figures while the drift exceeds 0.4 ps a cycle.
      - loop bench (project row lock_drift). The deck now starts from an operating point at the
        preset codes, because a DAC step left the ring settling for 150 ns (design note on the
-       DAC's settling). In the CI run the window settled at fast (0.30 ps a cycle); at slow it
-       drifted 0.90 ps a cycle, because the ring's out-of-bank capacitor plates creep (design
-       note on plate creep), and at typical 1.20 ps a cycle after an integrator step, so the lock
+       DAC's settling). The ring's out-of-bank plates are now held through resistors, and the
+       creep bench holds the ring within 12 ppm from 40 to 280 ns after its start at slow (design
+       note on plate creep). In signoff sim of the loop bench the window still moved 1.51 ps a
+       cycle at typical and 1.16 ps a cycle at slow, where the whole core runs some 3,000 to 3,700
+       ppm slower at the hand-over than the ring alone and still speeds up, so the lock
        rows are in the pending list; the long acquisition is not yet run.
    * - L7
      - major

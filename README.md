@@ -31,26 +31,26 @@ from an extracted layout yet. The runs are single benches of `signoff/comiro.tom
 
 | Row (specification limit) | Typical | Slow | Fast | Run, source |
 |---|---|---|---|---|
-| Lowest frequency (at most 600 MHz) | 399.4 MHz | 312.5 MHz | 535.4 MHz | ring bench, schematic |
-| Highest frequency (at least 1.2 GHz) | 1615 MHz | 1289 MHz | 2043 MHz | ring bench, schematic |
-| Least band overlap (at least 20 %) | 81.2 % | 78.7 % | 83.4 % | ring bench, schematic |
-| Cold lock, worst N (at most 10 us) | 8.17 us | 8.23 us | 8.23 us | model bench, model |
-| Relock from standby (at most 1.5 us, stretch 0.8) | 0.75 us | 0.79 us | 0.73 us | model bench, model |
-| Bandwidth over N (1.5 to 3 MHz) | 1.918 to 2.165 MHz | 1.986 to 2.254 MHz | 1.835 to 2.201 MHz | model bench, model |
-| Peaking (at most 2 dB) | 0.91 dB | 0.86 dB | 1.11 dB | model bench, model |
-| Bandwidth calibrated at one temperature end, run at the other (1.5 to 3 MHz, project rows) | 1.757 to 2.384 MHz | 1.784 to 2.481 MHz | 1.671 to 2.436 MHz | drifted bench, model with transistor drift ratios |
-| Lock, frequency and phase error (100 ppm, 80 ps) | withheld: the window drifted 1.20 ps a cycle (91 ppm, 5.2 ps) | withheld: 0.90 ps a cycle (40 ppm, 18.6 ps) | 29 ppm, 4.4 ps (window drift 0.30 ps a cycle) | loop bench in CI, schematic |
-| Model agreement after a 100 ps step (at most 20 %) | withheld: 40.3 % (fitted Kp 0.236 against 0.360) | withheld: 5.9 % (Kp 0.330 against 0.330) | 9.2 % (Kp 0.278 against 0.321) | loop bench in CI, schematic and model |
-| Power at 1.2 GHz (at most 40 mW, typical) | 8.87 mW | | | loop bench in CI, schematic, logic excluded |
-| Static phase error, 20 samples (at most 80 ps) | missed: 362.9 ps in sample 5, the other 19 within 75.5 ps (wrap counter reads a turn off) | | | tdc bench in CI, schematic |
-| Reference spur (at most -32 dBc, slow, extracted IRO) | | -51.1 dBc on the schematic, unsettled window | | loop bench; waits for the extracted IRO |
+| Lowest frequency (at most 600 MHz) | 398.9 MHz | 312.4 MHz | 535.5 MHz | ring bench, schematic |
+| Highest frequency (at least 1.2 GHz) | 1621 MHz | 1288 MHz | 2046 MHz | ring bench, schematic |
+| Least band overlap (at least 20 %) | 81.0 % | 79.8 % | 81.4 % | ring bench, schematic |
+| Cold lock, worst N (at most 10 us) | 8.27 us | 8.25 us | 8.25 us | model bench, model |
+| Relock from standby (at most 1.5 us, stretch 0.8) | 0.75 us | 0.77 us | 0.75 us | model bench, model |
+| Bandwidth over N (1.5 to 3 MHz) | 1.923 to 2.192 MHz | 1.997 to 2.245 MHz | 1.930 to 2.217 MHz | model bench, model |
+| Peaking (at most 2 dB) | 0.93 dB | 0.84 dB | 0.91 dB | model bench, model |
+| Bandwidth calibrated at one temperature end, run at the other (1.5 to 3 MHz, project rows) | 1.786 to 2.357 MHz | 1.808 to 2.475 MHz | 1.813 to 2.445 MHz | drifted bench, model with transistor drift ratios |
+| Lock, frequency and phase error (100 ppm, 80 ps) | withheld: the window drifted 1.51 ps a cycle (47 ppm, 32.5 ps) | withheld: 1.16 ps a cycle (46 ppm, 6.4 ps) | 60 ppm, 6.7 ps (window drift 0.40 ps a cycle) | loop bench, schematic |
+| Model agreement after a 100 ps step (at most 20 %) | withheld: 27.6 % (fitted Kp 0.322 against 0.354) | withheld: 12.2 % (Kp 0.248 against 0.336) | 5.7 % (Kp 0.298 against 0.307) | loop bench, schematic and model |
+| Power at 1.2 GHz (at most 40 mW, typical) | 8.84 mW | | | loop bench, schematic, logic excluded |
+| Static phase error, 20 samples (at most 80 ps) | missed: 91.4 ps in sample 19, the other 19 within 47.0 ps (a count lost on a runt of the IRO's p0) | | | tdc bench, schematic |
+| Reference spur (at most -32 dBc, slow, extracted IRO) | | -43.2 dBc on the schematic, unsettled window | | loop bench; waits for the extracted IRO |
 | Jitter (at most 15 ps, slow) | not estimated | | | the noise bench is not built |
 
-The lock figures come from the loop bench in the CI run of the committed cells. The bench
-withholds lock and step figures from a window whose phase still drifts more than 0.4 ps a cycle.
-The window settled at fast, where the lock and model-agreement rows are met. At slow the ring's
-out-of-bank capacitor plates still creep and speed it up through the window, and at typical the
-integrator stepped late in the window, so the lock rows stand in `signoff/pending`. The model's
+The lock figures come from the loop bench on the committed cells. The bench withholds lock and
+step figures from a window whose phase still drifts more than 0.4 ps a cycle. The window settled at fast, where the lock and model-agreement rows are met. The ring's
+out-of-bank capacitor plates are now held through resistors and no longer creep, but at typical
+and slow the whole core still runs some 3,000 to 3,700 ppm slower at the hand-over than the ring
+alone and speeds up through the window, so the lock rows stand in `signoff/pending`. The model's
 10 us cold lock takes about 0.01 s of CPU, against 85 to 130 CPU-seconds for each 20 ns reference
 cycle of the transistor loop on a busy machine. The datasheet (`doc/datasheet.rst`) has every
 figure with its run, the CPU time of each bench and the runs outside CI; `doc/model_cold_lock.png`
