@@ -40,3 +40,13 @@ them. Until then the loop bench withholds its lock figures.
 Most of the gap was the bench's own start (doc/notes/loop-dac-settling.rst). With the DAC and band
 lines at their preset levels from the operating point, the whole core at slow ran 1,614 ppm below
 1.2 GHz at band 31 and code 669, where the ring's own run read +381 ppm, so about 2,000 ppm remain.
+
+With the out-of-bank plates held through resistors the gap grew again, although the ring alone
+now holds its period within 12 ppm from 40 ns after its start. The loop bench (``signoff sim``,
+schematic) found the whole core 3,741 ppm below the ring run at typical (band 28, code 415),
+3,072 ppm at slow (band 31, code 664) and 2,039 ppm at fast (band 22, code 496), against 1,797,
+1,781 and 797 ppm on the earlier bank. At typical the judged window then ran up by 1.51 ps a cycle
+with the DAC dithering between two codes and the TDC reading 0 to 2, which fits a ring that still
+speeds up by some 20 ppm a cycle in the core. So a part of the core outside the ring's bank
+settles over hundreds of ns, and more so with the new bank. The next run to make is the core with
+the IRO and divider stopped and the plates' and the DAC's nodes saved, to find which node moves.

@@ -43,5 +43,7 @@ follower alone they reached 2.12 V at slow in the same kind of run and were stil
 The ring bench and the drift bench ran on the new bank at slow, typical and fast (``signoff sim``,
 schematic). Every range and overlap row holds, and the largest band step at -40 C with 1.71 V is
 8.00 % at slow and 6.92 % at typical. The drift margin is -62.2, 95.2 and -10.9 codes at slow,
-typical and fast, against -68.1, 97.4 and -8.2 before. The loop bench has not run on the new bank,
-so the slow corner's lock window is still to be judged.
+typical and fast, against -68.1, 97.4 and -8.2 before. In the loop bench on the new bank (``signoff
+sim``, schematic) the slow window no longer runs down steadily. Its phase error wanders between
+-14 and +21 ps while the DAC dithers between two codes, and its slope over the 20 judged cycles is
+1.16 ps a cycle, still over the 0.4 of the lock_drift row (doc/notes/loop-handover-offset.rst).
