@@ -348,7 +348,7 @@ transistors with high passives at the corners' own supply and temperature.
      - 229.2 codes
      - missed: no band holds 600 MHz within the accepted codes
      - -217.5 codes (missed)
-   * - Up/down mismatch of the pump, codes 7 to 24
+   * - Up/down mismatch of the pump, codes 7 to 24 (pump alone, ideal 20 uA into ``ib``)
      - 1.36 %
      - 1.03 %
      - 1.53 %
@@ -383,6 +383,10 @@ Proportional path
 -----------------
 
 Run: ``python3 benches/cpump_bench.py --corner C``, schematic, one ngspice at a time.
+
+The table is the pump alone, with an ideal 20 uA into ``ib``. In the core, ``ib`` is the bias
+block's ``ib_cp``, which rises about 45 % from -40 to 125 °C and moves with process, and Icp
+follows it, so the currents and the mismatch in the table do not hold over temperature there.
 
 .. list-table::
    :header-rows: 1

@@ -108,7 +108,8 @@ edge after ``rst_n`` rises, so the first write it can take is the one presented 
      - rw
      - [4:0] band, [12:8] Icp code
      - 0x1010
-     - band and pump current (2.5 uA a code) of the loop
+     - band and pump current (about 2.5 uA a code at typical, following the bias over
+       temperature) of the loop
    * - 4
      - ``DAC``
      - rw
